@@ -165,8 +165,8 @@ xready_n ready ready_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xready_p ready ready_mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * photodiode bias filter
-* 0.9 kohm keeps the drop under 0.3 V at ss_hot, so the capacitor must reach about 200 pF
-* to hold the corner under 1 MHz at ff_cold
+* two sections of 0.45 kohm keep the drop under 0.3 V at ss_hot; about 200 pF split 2:3 sets the corner
+* near 1 MHz and puts vpd more than 50 dB down at 100 MHz
 xvpd_sw1 filter_top pdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ hvt for leakage at ff_hot
 xvpd_sw2 filter_top pdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvpd_sw3 filter_top pdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -175,29 +175,30 @@ xvpd_sw5 filter_top pdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 a
 xvpd_sw6 filter_top pdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvpd_sw7 filter_top pdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvpd_sw8 filter_top pdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrvpd filter_top vpd vss sky130_fd_pr__res_high_po w=5.73 l=14.3
-xcvpd1 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd2 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd3 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd4 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd5 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd6 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd7 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd8 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd9 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd10 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd11 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd12 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd13 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd14 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd15 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd16 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd17 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd18 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd19 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd20 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd21 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcvpd22 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xrvpd1 filter_top vpd_mid vss sky130_fd_pr__res_high_po w=5.73 l=6.6
+xrvpd2 vpd_mid vpd vss sky130_fd_pr__res_high_po w=5.73 l=6.6
+xcvpd1 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd2 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd3 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd4 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd5 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd6 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd7 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd8 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd9 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd10 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd11 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd12 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd13 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd14 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd15 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd16 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd17 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd18 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd19 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd20 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd21 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xcvpd22 vss vpd_mid vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xcvpd23 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xcvpd24 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xcvpd25 vss vpd vss vss sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.6 ps=100.6
