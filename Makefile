@@ -1,17 +1,20 @@
 # BOTAR receiver: benches, logic and sign-off; run from the project root
 SIGNOFF ?= signoff
 CONFIG  := signoff/botar.toml
+CONFIGS := signoff/botar.toml signoff/tia.toml
 CORNER  ?= tt
 BENCHES := ac noise psrr wake pd window link loop
 
 include rtl/logic.mk
 
-.PHONY: all check test pattern $(BENCHES) logic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all check test pattern $(BENCHES) logic layout plot
 
 all: logic-vvp
 
 # one bench at one corner while designing, for example: make ac CORNER=ss_cold
-$(BENCHES): logic-vvp
+$(BENCHES): logic-vvp layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: logic-test
@@ -19,11 +22,21 @@ logic: logic-test
 pattern:
 	python3 benches/prbs.py
 
+# the drawn transimpedance core, written to build/layout/tia.gds
+layout:
+	rm -f build/layout/tia.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl < /dev/null
+	test -s build/layout/tia.gds
+
+plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/tia.gds -rd png=doc/tia_layout.png
+
 test: logic-vvp
 	python3 benches/prbs.py --check
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	$(MAKE) logic-test
 
-check: test
+# every configuration runs even when one fails, so the whole record is printed
+check: test layout
 	$(SIGNOFF) lock
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

@@ -100,8 +100,9 @@ xith_l7 ith_l pgate_ith vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 
 xith_l8 ith_l pgate_ith vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * common-mode reference
-* vref is 0.44 vdd from the divider plus 10 uA into its 32 kohm source resistance. the slow corners
-* pair low supply with high resistance and the fast corners the reverse, so the two parts offset.
+* vref = vgs + 0.4 (vdd - vgs), where vgs is an lvt replica of the TIA input pair near its current density:
+* it rises with the pair's gate-source voltage at the slow cold corners and keeps the stage-2 loads
+* their headroom at the low supply, whatever the resistor corner
 xvref_sw vref_top pdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrref1 vref_top vref_r1 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
 xrref2 vref_r1 vref_r2 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
@@ -116,9 +117,9 @@ xrref10 vref_r9 vref_r10 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
 xrref11 vref_r10 vref_r11 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
 xrref12 vref_r11 vref_r12 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
 xrref13 vref_r12 vref_r13 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
-xrref14 vref_r13 vref vss sky130_fd_pr__res_high_po w=1.41 l=21.33
-xrref15 vref vref_s1 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
-xrref16 vref_s1 vref_s2 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
+xrref14 vref_r13 vref_r14 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
+xrref15 vref_r14 vref vss sky130_fd_pr__res_high_po w=1.41 l=21.33
+xrref16 vref vref_s2 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
 xrref17 vref_s2 vref_s3 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
 xrref18 vref_s3 vref_s4 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
 xrref19 vref_s4 vref_s5 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
@@ -127,8 +128,8 @@ xrref21 vref_s6 vref_s7 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
 xrref22 vref_s7 vref_s8 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
 xrref23 vref_s8 vref_s9 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
 xrref24 vref_s9 vref_s10 vss sky130_fd_pr__res_high_po w=1.41 l=21.33
-xrref25 vref_s10 vss vss sky130_fd_pr__res_high_po w=1.41 l=21.33
-xvref_inj vref pgate_ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrref25 vref_s10 vref_base vss sky130_fd_pr__res_high_po w=1.41 l=21.33
+xvref_rep vref_base vref_base vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xvref_off vref pdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cw_vref_r3 vref_r3 vss 10f
