@@ -3,13 +3,13 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/botar.toml
 CONFIGS := signoff/botar.toml signoff/tia.toml
 CORNER  ?= tt
-BENCHES := ac noise psrr wake pd window link loop
+BENCHES := ac noise psrr wake pd window link loop kick hysteresis offset window_delay bias
 
 include rtl/logic.mk
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check test pattern $(BENCHES) logic layout plot
+.PHONY: all check test pattern $(BENCHES) logic layout plot crossings
 
 all: logic-vvp
 
@@ -35,6 +35,14 @@ test: logic-vvp
 	python3 benches/prbs.py --check
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	$(MAKE) logic-test
+
+# each block's shortest benches at the corners beyond sign-off, outside CI; results in doc/crossings.rst
+CROSSINGS        := ss_cold,ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := ac loop noise psrr kick hysteresis window window_delay bias
+
+crossings: logic-vvp layout
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml offset psrr --corner $(CROSSINGS) --out build/crossings-samples
 
 # every configuration runs even when one fails, so the whole record is printed
 check: test layout

@@ -1,9 +1,9 @@
 * bench parts shared by the decks; none of them is part of the macro
 
-* photodiode: 1 pF and a kit junction across the light source, series resistance and bond pad;
-* the bench drives its photocurrent from cathode to junction
+* photodiode: 1 pF across the light source, series resistance and bond pad; the bench drives its
+* photocurrent from cathode to junction. A kit junction was left out, because ngspice resolves its
+* reverse current only in steps of about 2 uA, each 15 mV at the output at 78 dBohm.
 .subckt photodiode anode cathode junction vss
-xd junction cathode sky130_fd_pr__diode_pw2nd_05v5 area=10 perim=13
 cj junction cathode 1p
 rs junction anode 50
 cpad anode vss 0.2p

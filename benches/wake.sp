@@ -2,6 +2,7 @@
 .include ../spice/botar.sp
 .include fixtures.sp
 .param ambient=30u rstn_late=0
+.csparam vsupply={vdd}
 * tiny currents in power-down stall the step control at the default current tolerance
 .options abstol=1e-10
 
@@ -21,7 +22,7 @@ xload data 0 0 vdd vdd dq sky130_fd_sc_hd__buf_1
 
 * settled value from the last 2 us of a 12 us run; icarus allows one transient a run
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(data)
 tran 5n 12u
 let vd = v(outp) - v(outn)
 meas tran vfinal avg vd from=10u to=12u
@@ -29,5 +30,13 @@ let err = abs(vd - vfinal)
 meas tran tlast when err=0.01 cross=last
 let t_settle_us = (tlast - 1u)*1e6
 print t_settle_us
+
+* a dark receiver must hold data still once settled
+let late = time ge 7u
+let high = v(data) gt vsupply/2
+let count = length(high)
+let data_edges = mean(abs(high[1,count-1] - high[0,count-2])*late[1,count-1])*(count-1)
+let settled_error_mv = vecmax(err*late)*1e3
+print data_edges settled_error_mv
 .endc
 .end

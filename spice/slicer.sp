@@ -7,11 +7,14 @@ xpdb_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2
 xpdb_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 1, sensed by the offset loop
-xin1_p s1n inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the tail saturated at 1.0 V input common mode
-xin1_n s1p inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the cascodes, gates on vdd, keep the swing that the later stages put on s1p and s1n off the tia outputs
+xin1_p cas1_n inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the tail saturated at 1.0 V input common mode
+xin1_n cas1_p inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcas1_p s1n vdd cas1_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcas1_n s1p vdd cas1_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail1 tail1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload1_p vdd s1p vss sky130_fd_pr__res_high_po w=0.69 l=6.518
-xload1_n vdd s1n vss sky130_fd_pr__res_high_po w=0.69 l=6.518
+xload1_p vdd s1p vss sky130_fd_pr__res_high_po w=0.69 l=5.1 $ gain about 4, as the offset loop assumes
+xload1_n vdd s1n vss sky130_fd_pr__res_high_po w=0.69 l=5.1
 cw_s1p s1p vss 5f
 cw_s1n s1n vss 5f
 
@@ -23,6 +26,11 @@ xload2_p vdd second_p vss sky130_fd_pr__res_high_po w=0.69 l=7.366
 xload2_n vdd second_n vss sky130_fd_pr__res_high_po w=0.69 l=7.366
 cw_second_p second_p vss 5f
 cw_second_n second_n vss 5f
+
+* hysteresis: data pulls a further current from the stage-2 output that is already low
+xhyst_p second_n data_pre hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhyst_n second_p data_b hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhyst_tail hyst ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA, about 3 mV on outp minus outn
 
 * stage 3
 xin3_p third_n second_p tail3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -21,15 +21,25 @@ The TIA switches its feedback resistor Rf and its second-stage load Ri together 
 
 | block | file | function |
 |---|---|---|
-| tia | spice/tia.sp | lvt NMOS input pair with bled PMOS diode loads, degenerated second stage, floating Ri with its centre tap as common-mode sense, Rf arrays switched at the input end, input dummy |
-| cmfb | spice/cmfb.sp | symmetrical OTA that holds the Ri centre tap at vref through the second-stage load gates |
-| aoc | spice/aoc.sp | weak-inversion OTA on the slicer's first stage, integrator on MIM, low-noise and high-current sinks, 2 uA pedestal on the dummy input |
-| slicer | spice/slicer.sp | three resistor-loaded stages, differential-to-CMOS stage, kit buffer |
+| tia | spice/tia.sp, layout/tia.tcl | lvt NMOS input pair with PMOS current sources and resistor loads to a vss-referenced common mode, degenerated second stage whose tails carry the common-mode control, PMOS loads biased from a replica on vdd, floating Ri strings with their centre tap as common-mode sense, tapped Rf strings switched at the input end, input dummy; drawn in Magic |
+| cmfb | spice/cmfb.sp | symmetrical OTA that holds the Ri centre tap at vref through the second-stage tails |
+| aoc | spice/aoc.sp | weak-inversion OTA on the slicer's first stage, integrator on MIM, low-noise and high-current sinks, a degenerated pedestal on the dummy input that steps with the gain (4 to 30 uA) |
+| slicer | spice/slicer.sp | cascoded first stage, two resistor-loaded stages with about 3 mV of hysteresis referred to the input, differential-to-CMOS stage, kit buffer |
 | window | spice/window.sp | window comparator, threshold set by a current through res_high_po (two instances, 250 and 80 mV) |
-| bias | spice/bias.sp | mirrors of the 20 uA reference, vref, vpd switch and filter, ready |
+| bias | spice/bias.sp | mirrors of the 20 uA reference, vref from an lvt replica of the input pair and a supply divider, vpd switch and two-section filter, ready |
 | gain_ctrl | rtl/gain_ctrl.sv | clock gate, reset synchroniser, sticky flags, up/down counter, acquisition and freeze sequencing |
 
-spice/botar_core.sp wires the leaves with the three loop-break pairs brought out, spice/botar_analog.sp closes the loops, and spice/botar.sp adds the logic through ngspice's d_cosim with Icarus (spice/botar_gates.sp uses the synthesised kit cells instead, for supply current). The logic outputs reach the switch gates through kit hd buffers (spice/gain_drivers.sp).
+spice/botar_core.sp wires the leaves with the three loop-break pairs brought out and carries the estimated wire loads of the nets between blocks, spice/botar_analog.sp closes the loops, and spice/botar.sp adds the logic through ngspice's d_cosim with Icarus (spice/botar_gates.sp uses the synthesised kit cells instead, for supply current). The logic outputs reach the switch gates through kit hd buffers (spice/gain_drivers.sp).
+
+The tia leaf is drawn by layout/tia.tcl in batch Magic from the kit's device generators (`make layout`, picture doc/tia_layout.png by `make plot`). The input pair is a common-centroid, interdigitated array with end dummies and a guard ring, the two halves of every differential device are mirrored about one axis, and the Rf and Ri strings of the two sides are interleaved units with dummies at the row ends. The switch wells sit on vpd. Every receiver bench simulates the leaf's C-only extraction.
+
+| drawn tia | value (run S2) |
+|---|---|
+| area | 19,695 um2 (76.5 x 257 um) |
+| wiring capacitance, all nets | 1,715 fF |
+| inp, inn | 44.9, 50.2 fF |
+| outp, outn | 39.2, 39.8 fF |
+| d1p, d1n | 85.1, 88.5 fF |
 
 ## Ports
 
@@ -48,48 +58,83 @@ spice/botar_core.sp wires the leaves with the three loop-break pairs brought out
 
 ## Results
 
-All figures are from the schematic with estimated wire loads; nothing is drawn or extracted yet.
+Run S2 is `make check` on 2026-12-23 on 8 cores: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners of the limits files (tt, ss_hot, ss_cold, ff_hot, ff_cold) and 8 mismatch samples where a row asks. The tia leaf is simulated from its C-only extraction, and the other leaves from their schematics with estimated wire loads. The schematic figures are from `signoff sim` runs of the same benches on the final tia schematic during design, with the first-cut offset loop and slicer, and are given only where the extraction moved a row by more than a few per cent. S2 ended SIGNOFF OPEN for the receiver (only the model and flow rows, not built yet, are open) and SIGNOFF PASS for the tia leaf.
 
-The run named S1 is `signoff run signoff/botar.toml` on 2026-12-22, on the schematic with estimated wire loads, over the five corners of the limits file (tt, ss_hot, ss_cold, ff_hot, ff_cold) and 8 mismatch samples where the row asks. The link timing figure is from a `signoff sim` run of the link bench at tt on the same netlist.
+| row | limit | tt (S2) | worst corner (S2) | schematic worst | status |
+|---|---|---|---|---|---|
+| bandwidth, every step, 0 and 30 uA | at least 70 MHz | 129 to 144 MHz | 99.6 MHz (ff_hot, 72 dBohm) | 87 MHz (ff_hot, 78 dBohm) | met |
+| tia_bandwidth, extracted leaf alone | at least 70 MHz | 129 to 144 MHz | 99.6 MHz (ff_hot, 72 dBohm) | | met |
+| peaking | under 1.5 dB | 0.11 to 0.48 dB | 0.65 dB (ff_cold, 78 dBohm) | 0.31 dB | met |
+| offset loop low corner | at most 200 kHz | 62 to 150 kHz | 161 kHz (ss_cold, 60 dBohm, 30 uA) | | met |
+| gain step error (stretch) | within 1 dB | 0.01 to 0.17 dB | 2.61 dB (ff_hot, 60 dBohm) | 2.70 dB | missed, stretch |
+| noise, 78 dBohm, 30 uA | at most 40 nA | 33.5 nA | 38.8 nA (ff_hot) | 37.2 nA | met |
+| supply rejection, 8 samples | at least 30 dB | 41.5 to 53.1 dB | 31.1 dB (ss_hot, 30 uA) | | met |
+| output common mode below the supply, 30 and 100 MHz | at least 20 and 21 dB | 35.2 and 44.6 dB | 30.8 dB (ss_cold) and 36.8 dB (ff_hot) | | met |
+| input common mode below the supply, 100 MHz | at least 36 dB | 38.5 dB | 38.0 dB (ff_hot) | | met |
+| vpd below the supply, 100 MHz | at least 40 dB | 54.7 dB | 52.9 dB (ss_cold) | | met |
+| wake-up, 0 and 30 uA | at most 5 us | 1.39 and 1.50 us | 1.82 us (ss_cold, 30 uA) | | met |
+| wake-up, 8 samples | at most 5 us | 1.45 to 1.54 us | | | met |
+| wake-up, rstn 1 us after pd | at most 5 us | 1.39 and 1.50 us | 1.82 us (ss_cold) | | met |
+| data edges in the dark, 0 and 30 uA | 0 | 0 | 0 at every corner | | met |
+| power-down current, ff_hot | at most 2 uA | | 0.76 uA | | met |
+| active power, tt | at most 14 mW | 7.05 (5 uA) and 7.45 mW (450 uA) | | | met |
+| bit errors, 127 bits, 5 and 450 uA | 0 | 0 and 0 | 0 at every corner | | met |
+| bits checked | at least 127 | 127 | 127 | | met |
+| gain settling | at most 2 us | 0 and 0.98 us | 0.98 us (ss_cold) | | met |
+| window span | at least 6.02 dB | 9.67 dB | 9.43 dB (ff_hot) | | met |
+| window span, 8 samples | at least 6.02 dB | 8.42 to 10.7 dB | | | met |
+| window delay margin, low and high | at least 1 ns | 3.68 and 4.50 ns | 3.22 ns (ss_hot, low) | | met |
+| window delay margin, 8 samples | at least 1 ns | 3.54 to 3.79 ns | | | met |
+| slicer kick on outp minus outn | at most 1 mV | 0.10 mV | 0.14 mV (ss_cold) | | met |
+| slicer hysteresis | 1 to 10 mV | 2.98 mV | 2.19 (ss_cold) to 5.21 mV (ff_hot) | | met |
+| offset left at the slicer, 8 samples | within 4 mV | -0.81 to 2.37 mV | 3.28 mV (ff_hot, 78 dBohm, 30 uA) | | met |
+| offset integrator, 8 samples | 0.3 to 1.5 V | 0.61 to 1.36 V | 0.55 to 1.42 V | | met |
+| vref | 1.0 to 1.25 V | 1.12 V | 1.09 (ss_hot) to 1.13 V (ff_cold) | | met |
+| vpd drop at 255 uA | at most 0.3 V | 0.24 V | 0.28 V (ss_hot) | | met |
+| ready after power-down release | at most 0.5 us | 0.14 us | 0.14 us | | met |
+| transimpedance loop phase margin | at least 45 deg | 72.8 to 121 deg | 65.4 deg (ss_cold, 78 dBohm) | | met |
+| common-mode loop phase margin | at least 45 deg | 77.1 to 80.0 deg | 75.7 deg (ff_hot, 60 dBohm) | | met |
+| offset loop phase margin | at least 45 deg | 85.9 to 89.8 deg | 85.6 deg (ss_cold) | | met |
+| logic bench failures | 0 | 0 | | | met |
+| outputs unknown after reset | 0 | 0 | | | met |
+| drc, lvs, pex of the tia leaf | zero errors, match | | | | met |
+| model rows, flow rows | | | | | not built, pending |
 
-| row | limit | tt (S1) | worst corner (S1) | status |
-|---|---|---|---|---|
-| bandwidth, every step, 0 and 30 uA | at least 70 MHz | 157 to 180 MHz | 115 MHz (ff_hot, 78 dBohm) | met |
-| peaking | under 1.5 dB | 0.14 dB | 0.85 dB (ss_cold, 78 dBohm) | met |
-| offset loop low corner | at most 200 kHz | 28 (dark) to 117 kHz | 134 kHz (ff_cold) | met |
-| gain step error (stretch) | within 1 dB | 0.12 to 0.42 dB | 2.7 dB (ff_hot, 60 dBohm) | missed, stretch |
-| noise, 78 dBohm, 30 uA | at most 40 nA | 33.8 nA | 39.3 nA (ff_hot) | met |
-| supply rejection, 8 samples | at least 30 dB | 30.7 to 38.5 dB | 20.1 dB (ff_cold) | missed, pending |
-| wake-up, 0 and 30 uA | at most 5 us | 8.3 and 10.8 us | 11.0 us (ss_hot) | missed, pending |
-| wake-up, 8 samples | at most 5 us | 1.5 to 10.9 us | 10.9 us | missed, pending |
-| wake-up, rstn 1 us after pd | at most 5 us | 9.3 and 7.2 us | 10.9 us (ss_hot) | missed, pending |
-| power-down current, ff_hot | at most 2 uA | | 0.74 uA | met |
-| active power, tt | at most 14 mW | 6.70 (5 uA) and 6.88 mW (450 uA) | | met |
-| bit errors, 127 bits, 5 and 450 uA | 0 | 0 and 0 | 0 at every corner | met |
-| bits checked | at least 127 | 127 | 127 | met |
-| gain settling | at most 2 us | 0 and 0.98 us | 0.98 us | met |
-| window span | at least 6.02 dB | 9.67 dB | 9.42 dB (ff_hot) | met |
-| window span, 8 samples | at least 6.02 dB | 7.49 to 10.0 dB | 7.49 dB | met |
-| transimpedance loop phase margin | at least 45 deg | 71.6 to 107 deg | 59.6 deg (ss_cold, 78 dBohm) | met |
-| common-mode loop phase margin | at least 45 deg | 62.0 to 70.8 deg | 60.0 deg (ff_cold, 60 dBohm) | met |
-| offset loop phase margin | at least 45 deg | 88.8 to 94.5 deg | 88.7 deg (ss_cold) | met |
-| logic bench failures | 0 | 0 | | met |
-| outputs unknown after reset | 0 | 0 | | met |
-| model rows, flow rows | | | | not built, pending |
+In the link bench the logic reset is released at 0.1 us and the light starts at 3 us, after the 64-clock acquisition. At tt the eye at the sampling point is 8.5 ns wide out of 10 ns at 5 uA and 5.5 ns at 450 uA (S2).
 
-In the link bench the logic reset is released at 0.1 us and the light starts at 3 us, after the 64-clock acquisition. The eye at the sampling point is 6.0 to 8.75 ns wide out of 10 ns (S1). One link transient of 6.4 us takes about 5 minutes of CPU at tt; the whole of S1 took 33 minutes on 7 cores.
+The corner crossings (slow and cold at both supplies, fast and hot at the low supply, passives against transistors) are recorded in Corner crossings, under doc/; every binding row holds there.
 
-The wake-up misses are not settling misses. The output reaches its final value 1.2 to 2.1 us after power-down release, but with no light signal the slicer toggles and couples about 10 mV peak back onto the TIA outputs at tt and ss, so the last 10 mV excursion falls late.
+### CPU time
 
-Rows not yet met, and parts not yet built, are listed in signoff/pending, which CI prints.
+S2 took 14.7 minutes on 8 cores and 106 CPU minutes in all. The figures below are the summed durations of each bench's ngspice runs in S2, one thread a run on a loaded machine, so they bound its CPU time from above.
+
+| bench | runs | minutes | longest run |
+|---|---|---|---|
+| wake | 28 | 37.2 | 92 s |
+| link | 10 | 27.3 | 199 s |
+| window_delay | 13 | 7.2 | 35 s |
+| loop | 40 | 6.0 | 13 s |
+| offset | 96 | 5.4 | 7 s |
+| psrr | 90 | 5.4 | 8 s |
+| kick | 5 | 3.5 | 50 s |
+| pd | 1 | 2.4 | 146 s |
+| ac | 40 | 2.4 | 5 s |
+| hysteresis | 5 | 1.6 | 21 s |
+| window | 13 | 1.2 | 6 s |
+| noise | 5 | 0.4 | 6 s |
+| bias | 5 | 0.2 | 2 s |
+
+The faults rerun their rows at every corner (82 s for the receiver, 4 s for the tia leaf), and drc, lvs and pex of the leaf take about 10 s.
+
+Rows not yet met, and parts not yet built, are listed in signoff/pending, which CI prints. The gain step error is a stretch row: the resistor corners alone move the untrimmed transimpedance by about 1.2 dB, so it misses at every corner but tt.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the build machine; it is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project is judged by `signoff`, the sign-off command installed on the build machine; it is a required tool. Two configurations are run: signoff/botar.toml holds every row of the receiver, and signoff/tia.toml holds the drawn leaf to DRC in KLayout and Magic, LVS in netgen and its own bandwidth row. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Use
 
     make link        # the whole receiver on PRBS7 at the typical corner
     make check       # the tests and the whole sign-off run
 
-`make ac CORNER=ss_cold` and the like run one bench at one corner. The logic benches run with `make logic`. ngspice, Icarus Verilog, Yosys, Python 3 with NumPy and the SKY130 kit under PDK_ROOT are needed; .ci/run installs the Debian packages and calls `make check`.
+`make ac CORNER=ss_cold` and the like run one bench at one corner, `make layout` draws the tia leaf, `make crossings` runs the corner crossings, and the logic benches run with `make logic`. ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout, Python 3 with NumPy and the SKY130 kit under PDK_ROOT are needed; .ci/run installs the Debian packages and calls `make check`.
