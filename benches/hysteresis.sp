@@ -1,10 +1,5 @@
 * slicer hysteresis referred to outp minus outn: a slow ramp of light up and back down through the tia
-.include ../spice/bias.sp
-.include ../spice/tia.sp
-.include ../spice/cmfb.sp
-.include ../spice/aoc.sp
-.include ../spice/slicer.sp
-.include ../spice/window.sp
+.include receiver_open.sp
 .include fixtures.sp
 .param ambient=30u span=2u
 .csparam vsupply={vdd}
@@ -22,33 +17,8 @@ bph vpd pj i={ambient} + {span}*v(ramp)
 xpd in vpd pj 0 photodiode
 isink in 0 dc {ambient}
 
-* receiver blocks as in botar_core, offset loop held in power-down for its load on in and s1p, s1n
-xbias vdd 0 pd iref vpd vref ready ib_tia ib_cmfb ib_aoc ib_slc ib_wh ib_wl ith_h ith_l bias
-xtia in inn outp outn outp outn ocm cm vpd gb3 gb2 gb1 gb0 ib_tia pd vdd 0 tia
-xcmfb ocm vref cm ib_cmfb pd vdd 0 cmfb
-xaoc s1p s1n in inn g3 g2 g1 g0 fast ib_aoc vdd vdd 0 aoc
-xslc outp outn s1p s1n data ib_slc pd vdd 0 slicer
-xwhi outp outn hi ib_wh ith_h pd vdd 0 window
-xwlo outp outn lo ib_wl ith_l pd vdd 0 window
+xdut in vpd outp outn data g3 g2 g1 g0 gb3 gb2 gb1 gb0 fast iref pd pd vdd 0 receiver_open
 xload data 0 0 vdd vdd dq sky130_fd_sc_hd__buf_1
-
-cw_outp outp 0 20f
-cw_outn outn 0 20f
-cw_s1p s1p 0 10f
-cw_s1n s1n 0 10f
-cw_sko in 0 10f
-cw_inn inn 0 5f
-cw_ocm ocm 0 10f
-cw_cmo cm 0 5f
-cw_vref vref 0 10f
-cw_ibt ib_tia 0 20f
-cw_ibc ib_cmfb 0 20f
-cw_iba ib_aoc 0 20f
-cw_ibs ib_slc 0 20f
-cw_ibh ib_wh 0 20f
-cw_ibl ib_wl 0 20f
-cw_ith ith_h 0 20f
-cw_itl ith_l 0 20f
 
 * each trip is read 3 ns before its data edge, ahead of the slicer's delay and its own kick
 .control
