@@ -6,10 +6,11 @@ CORNER  ?= tt
 BENCHES := ac noise psrr wake pd window link loop kick hysteresis offset window_delay bias
 
 include rtl/logic.mk
+include model/model.mk
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check test pattern $(BENCHES) logic layout plot crossings
+.PHONY: all check test pattern $(BENCHES) logic layout plot crossings datasheet
 
 all: logic-vvp
 
@@ -43,6 +44,10 @@ CROSSING_BENCHES := ac loop noise psrr kick hysteresis window window_delay bias
 crossings: logic-vvp layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(SIGNOFF) sim benches/crossings.toml offset psrr --corner $(CROSSINGS) --out build/crossings-samples
+
+# datasheet table and figures from the last make check, for example make datasheet RUN=S3
+datasheet:
+	python3 scripts/datasheet.py --run "$(RUN)"
 
 # every configuration runs even when one fails, so the whole record is printed
 check: test layout

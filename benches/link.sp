@@ -23,11 +23,13 @@ xdut in vpd outp outn data gain1 gain0 clk rstn iref pd vdd 0 botar
 xload data 0 0 vdd vdd dq sky130_fd_sc_hd__buf_1
 
 .control
-save v(data) v(gain1) v(gain0) i(vdd)
+save v(data) v(gain1) v(gain0) v(outp) v(outn) i(vdd)
 tran 0.5n 6.4u
 meas tran idd avg i(vdd) from=5u to=6.4u
 let power_mw = -idd*vsupply*1e3
 print power_mw
 wrdata link.dat v(data) v(gain1) v(gain0)
+let vd = v(outp) - v(outn)
+wrdata eye.dat vd
 .endc
 .end

@@ -30,6 +30,7 @@ let err = abs(vd - vfinal)
 meas tran tlast when err=0.01 cross=last
 let t_settle_us = (tlast - 1u)*1e6
 print t_settle_us
+wrdata wake.dat vd
 
 * a dark receiver must hold data still once settled
 let late = time ge 7u

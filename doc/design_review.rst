@@ -81,8 +81,8 @@ Second review
    * - C2
      - The power-down current is signed off on a netlist without the clock tree, whose root buffer would draw about 1.9 uA at 25 MHz.
      - high
-     - The clock gate is the only cell on the raw clock (the synthesis script fails otherwise), and the pd bench runs the synthesised kit cells with an estimated 10 fF on the clock pin. The routed netlist with its wire load is not built yet.
-     - pd bench, row pd_current; the routed netlist is listed (flow)
+     - The clock gate is the only cell on the raw clock. Synthesis asserts it, and the flow script keeps the raw clock net out of the tree and of repair and fails if the routed netlist has any other cell on it. The pd bench runs the routed kit cells with each net's extracted wire capacitance.
+     - pd bench, row pd_current; flow bench
    * - C3
      - The estimated wire loads of nets between blocks (outp, outn, inn, ocm and the bias and gain lines) sit in botar_core, while the tia leaf also carries its own cw_* loads; once the leaf is drawn, its extraction would count the inner parts twice or drop the outer parts.
      - medium
@@ -139,8 +139,8 @@ Review of the first cut
    * - D8
      - The window flags are clocked by the comparator outputs, which a stock flow treats as clocks or leaves untimed.
      - low
-     - The flow's constraints name hi and lo as asynchronous inputs.
-     - comes with the flow (listed in signoff/pending as flow)
+     - hi and lo get clocks of their own in the flow's constraints, and their crossings with clk are bounded by set_max_delay with no hold check, since the flags reach the sequencer only through two-flop synchronisers. The flow's timing script fails on any unconstrained endpoint.
+     - flow bench, rows setup_slow, hold_slow, setup_fast and hold_fast
 
 Review of the work orders
 -------------------------
@@ -167,13 +167,13 @@ Review of the work orders
    * - W3
      - The specification asks for a second circuit fault that moves a figure of the model.
      - medium
-     - Comes with the model.
-     - listed in signoff/pending as model_fault
+     - The fault tia_bias_quarter draws the four mirror units of the tia's bias at a quarter of their width. The model, fitted to the faulty block runs, follows the transistors down to 44 MHz at ff_hot (42 MHz on the transistors, run S3) and fails model_bandwidth.
+     - model bench, fault tia_bias_quarter
    * - W4
      - A root buffer from the flow's clock tree on the raw clock would draw about 1.9 uA in power-down.
      - medium
-     - Comes with the flow, which must keep the raw clock out of the tree.
-     - listed in signoff/pending as flow
+     - The tree is rooted at the clock gate's output, the raw clock net is kept out of the tree and of repair, and the flow script fails if any cell but the gate sits on it.
+     - flow bench; pd bench on the routed netlist, row pd_current
    * - W5
      - A kick fix alone can leave a smaller dark oscillation, a kick bench from a fixed impedance opens the loop, and the kick budget limits outp minus outn.
      - high

@@ -1,4 +1,4 @@
-* whole receiver with the logic as its synthesised kit cells, for supply current
+* whole receiver with the logic as its routed kit cells, for supply current
 
 .include botar_analog.sp
 .include gain_ctrl_gates.sp

@@ -1,0 +1,144 @@
+import tempfile
+import unittest.mock
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from model import bench
+
+RAW = """Title: * noise
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise.m.xcore.xtia.xm1.msky130_fd_pr__nfet_01v8_lvt\tvoltage-density
+\t3\tonoise.r.xcore.xbias.xr1\tvoltage-density
+Values:
+ 0\t1.0e3
+\t5.0e-8
+\t3.0e-8
+\t4.0e-8
+ 1\t1.0e6
+\t1.3e-8
+\t5.0e-9
+\t1.2e-8
+"""
+
+TIA = {"xm1": ("sky130_fd_pr__nfet_01v8_lvt", ["d1n", "inp", "t1", "vss"], "w=80 l=0.15"),
+       "xm6": ("sky130_fd_pr__nfet_01v8_lvt", ["outp", "d1n", "s2p", "vss"], "w=40 l=0.15"),
+       "xm3b": ("sky130_fd_pr__pfet_01v8_lvt", ["d1n", "pb", "vdd", "vdd"], "w=240 l=0.5"),
+       "xrf1": ("sky130_fd_pr__res_high_po_2p85", ["inp", "rf1", "vss"], "l=1.43"),
+       "xsw": ("sky130_fd_pr__pfet_01v8_lvt", ["inp", "gb3", "fbn", "vpd"], "w=9 l=0.15"),
+       "xrl1": ("sky130_fd_pr__res_high_po", ["d1n", "cm1", "vss"], "w=5.73 l=8.6")}
+
+
+class Readers(unittest.TestCase):
+    def test_columns(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "ac.txt"
+            path.write_text("1e6 2.0 -1.0 1e6 0.5 0.25\n1e7 1.0 -2.0 1e7 0.25 0.5\n")
+            frequency, (first, second) = bench.read_columns(path, 2)
+        np.testing.assert_allclose(frequency, [1e6, 1e7])
+        np.testing.assert_allclose(first, [2 - 1j, 1 - 2j])
+        np.testing.assert_allclose(second, [0.5 + 0.25j, 0.25 + 0.5j])
+
+    def test_columns_of_the_wrong_count_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "ac.txt"
+            path.write_text("1e6 2.0 -1.0\n1e7 1.0 -2.0\n")
+            with self.assertRaises(bench.BenchError):
+                bench.read_columns(path, 2)
+
+    def test_missing_columns_file_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.read_columns(Path("/nonexistent/ac.txt"), 1)
+
+    def test_raw(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "noise.raw"
+            path.write_text(RAW)
+            spectra = bench.read_raw(path)
+        np.testing.assert_allclose(spectra["frequency"], [1e3, 1e6])
+        np.testing.assert_allclose(spectra["onoise.r.xcore.xbias.xr1"], [4e-8, 1.2e-8])
+
+    def test_truncated_raw_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "noise.raw"
+            path.write_text(RAW.rsplit("\n", 3)[0] + "\n")
+            with self.assertRaises(bench.BenchError):
+                bench.read_raw(path)
+
+    def test_printed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.log"
+            path.write_text("Circuit: x\nvint_v = 1.065e+00\nv(outp,outn) = 2.0e-3,-1.0e-3\nnot = a number\n")
+            values = bench.printed(path)
+        self.assertEqual(values["vint_v"], 1.065)
+        self.assertEqual(values["v(outp,outn)"], 2e-3 - 1e-3j)
+        self.assertNotIn("not", values)
+
+
+class Noise(unittest.TestCase):
+    def test_groups(self):
+        self.assertEqual(bench.noise_group("xtia", "xm1", TIA), "pair")
+        self.assertEqual(bench.noise_group("xtia", "xm3b", TIA), "pair")
+        self.assertEqual(bench.noise_group("xtia", "xrl1", TIA), "pair")
+        self.assertEqual(bench.noise_group("xtia", "xm6", TIA), "ri")
+        self.assertEqual(bench.noise_group("xtia", "xrf1", TIA), "rf")
+        self.assertEqual(bench.noise_group("xtia", "xsw", TIA), "rf")
+        self.assertEqual(bench.noise_group("xaoc", "xmsa", TIA), "pedestal")
+        self.assertEqual(bench.noise_group("xbias", "xr1", TIA), "ri")
+        self.assertIsNone(bench.noise_group("xpd", "r1", TIA))
+
+    def test_group_powers_add_to_the_total(self):
+        spectra = {"frequency": np.array([1e3, 1e6]),
+                   "onoise_spectrum": np.array([5e-8, 1.3e-8]),
+                   "onoise.m.xcore.xtia.xm1.msky130_fd_pr__nfet_01v8_lvt": np.array([3e-8, 5e-9]),
+                   "onoise.m.xcore.xtia.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf": np.array([2e-8, 1e-9]),
+                   "onoise.r.xcore.xbias.xr1": np.array([4e-8, 1.2e-8])}
+        power = bench.group_noise(spectra, TIA, ("pair", "rf", "ri", "pedestal"))
+        np.testing.assert_allclose(power["pair"], [9e-16, 2.5e-17])
+        np.testing.assert_allclose(power["ri"], [1.6e-15, 1.44e-16])
+        np.testing.assert_allclose(power["rf"], [0, 0])
+
+    def test_a_device_left_out_fails(self):
+        spectra = {"frequency": np.array([1e3, 1e6]),
+                   "onoise_spectrum": np.array([5e-8, 1.3e-8]),
+                   "onoise.r.xcore.xbias.xr1": np.array([4e-8, 1.2e-8])}
+        with self.assertRaises(bench.BenchError):
+            bench.group_noise(spectra, TIA, ("pair", "rf", "ri", "pedestal"))
+
+
+class Sink(unittest.TestCase):
+    def test_inside_and_beyond_the_trace(self):
+        vint, sink = [0.6, 0.9, 1.2], [4e-6, 24e-6, 44e-6]
+        self.assertAlmostEqual(bench.sink_at(vint, sink, 0.75), 14e-6)
+        self.assertAlmostEqual(bench.sink_at(vint, sink, 1.5), 64e-6)
+        self.assertAlmostEqual(bench.sink_at(vint, sink, 0.3), 0.0)
+
+    def test_both_orders(self):
+        vint, sink = [0.6, 0.9, 1.2], [4e-6, 24e-6, 44e-6]
+        self.assertAlmostEqual(bench.sink_at(vint[::-1], sink[::-1], 1.5), 64e-6)
+        self.assertAlmostEqual(bench.sink_at(vint[::-1], sink[::-1], 0.5), 0.0)
+
+    def test_a_flat_trace_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.sink_at([0.6, 0.6], [1e-6, 2e-6], 1.5)
+
+
+class Environment(unittest.TestCase):
+    def test_unset_environment_fails(self):
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
+                 "SIGNOFF_VDD")
+        with unittest.mock.patch.dict("os.environ", {name: "" for name in names}):
+            with self.assertRaises(bench.BenchError):
+                bench.environment()
+
+
+if __name__ == "__main__":
+    unittest.main()

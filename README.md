@@ -29,7 +29,13 @@ The TIA switches its feedback resistor Rf and its second-stage load Ri together 
 | bias | spice/bias.sp | mirrors of the 20 uA reference, vref from an lvt replica of the input pair and a supply divider, vpd switch and two-section filter, ready |
 | gain_ctrl | rtl/gain_ctrl.sv | clock gate, reset synchroniser, sticky flags, up/down counter, acquisition and freeze sequencing |
 
-spice/botar_core.sp wires the leaves with the three loop-break pairs brought out and carries the estimated wire loads of the nets between blocks, spice/botar_analog.sp closes the loops, and spice/botar.sp adds the logic through ngspice's d_cosim with Icarus (spice/botar_gates.sp uses the synthesised kit cells instead, for supply current). The logic outputs reach the switch gates through kit hd buffers (spice/gain_drivers.sp).
+spice/botar_core.sp wires the leaves with the three loop-break pairs brought out and carries the estimated wire loads of the nets between blocks, spice/botar_analog.sp closes the loops, and spice/botar.sp adds the logic through ngspice's d_cosim with Icarus (spice/botar_gates.sp uses the routed kit-cell netlist instead, for supply current). The logic outputs reach the switch gates through kit hd buffers (spice/gain_drivers.sp).
+
+The gain_ctrl logic goes through the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh). Its SDC clocks clk at 25 MHz and gives hi and lo, which clock the sticky window flags, clocks of their own whose crossings with clk are bounded by set_max_delay. The flow repairs and times the slow (ss, -40 C, 1.6 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. The clock tree starts at the clock gate's output and the raw clock net is kept out of the tree and of repair, because a buffer there would switch in power-down. The script fails if any cell but the clock gate sits on the raw clock, prints the routing and antenna violations and the worst setup and hold slack at each corner, and fails if spice/gain_ctrl_gates.sp is not the netlist of the routed layout. `make logic-gates` reruns the flow and rewrites that file, which holds the kit cells in their own pin order and each net's wire capacitance from the flow's extraction.
+
+The behavioural model in model/ reads like its equations, one module a quantity: the closed loop of the TIA (transimpedance.py), input-referred noise (noise.py), supply coupling (supply.py), the offset loop's settling (offset.py) and the sensitivity that follows from them (sensitivity.py). The model bench (`python3 -m model.bench`, a command bench of signoff/botar.toml) fits its parameters at each corner to short block runs of the same netlist in model/decks/, and holds its bandwidth at 78 dBohm against the transistors' closed loop on that netlist. Its sweeps are make targets (`make model-run CORNER=tt`, then `make model-sweeps RUN=...`), recorded in Model sweeps, under doc/, from run M1: `signoff sim` of the model bench alone at the five corners with `--samples 0 --out build/model` on 2026-12-23, whose model figures equal those of S3.
+
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, the electrical characteristics over the corners and the main curves; `make datasheet RUN=...` regenerates its table and figures (scripts/datasheet.py) from the last `make check`.
 
 The tia leaf is drawn by layout/tia.tcl in batch Magic from the kit's device generators (`make layout`, picture doc/tia_layout.png by `make plot`). The input pair is a common-centroid, interdigitated array with end dummies and a guard ring, the two halves of every differential device are mirrored about one axis, and the Rf and Ri strings of the two sides are interleaved units with dummies at the row ends. The switch wells sit on vpd. Every receiver bench simulates the leaf's C-only extraction.
 
@@ -58,9 +64,9 @@ The tia leaf is drawn by layout/tia.tcl in batch Magic from the kit's device gen
 
 ## Results
 
-Run S2 is `make check` on 2026-12-23 on 8 cores: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners of the limits files (tt, ss_hot, ss_cold, ff_hot, ff_cold) and 8 mismatch samples where a row asks. The tia leaf is simulated from its C-only extraction, and the other leaves from their schematics with estimated wire loads. The schematic figures are from `signoff sim` runs of the same benches on the final tia schematic during design, with the first-cut offset loop and slicer, and are given only where the extraction moved a row by more than a few per cent. S2 ended SIGNOFF OPEN for the receiver (only the model and flow rows, not built yet, are open) and SIGNOFF PASS for the tia leaf.
+Run S3 is `make check` on 2026-12-23 on 8 cores: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners of the limits files (tt, ss_hot, ss_cold, ff_hot, ff_cold) and 8 mismatch samples where a row asks. The tia leaf is simulated from its C-only extraction, and the other leaves from their schematics with estimated wire loads. The schematic figures are from `signoff sim` runs of the same benches on the final tia schematic during design, with the first-cut offset loop and slicer, and are given only where the extraction moved a row by more than a few per cent. S3 ended SIGNOFF PASS for the receiver and for the tia leaf. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum from S3.
 
-| row | limit | tt (S2) | worst corner (S2) | schematic worst | status |
+| row | limit | tt (S3) | worst corner (S3) | schematic worst | status |
 |---|---|---|---|---|---|
 | bandwidth, every step, 0 and 30 uA | at least 70 MHz | 129 to 144 MHz | 99.6 MHz (ff_hot, 72 dBohm) | 87 MHz (ff_hot, 78 dBohm) | met |
 | tia_bandwidth, extracted leaf alone | at least 70 MHz | 129 to 144 MHz | 99.6 MHz (ff_hot, 72 dBohm) | | met |
@@ -76,18 +82,18 @@ Run S2 is `make check` on 2026-12-23 on 8 cores: `signoff run signoff/botar.toml
 | wake-up, 8 samples | at most 5 us | 1.45 to 1.54 us | | | met |
 | wake-up, rstn 1 us after pd | at most 5 us | 1.39 and 1.50 us | 1.82 us (ss_cold) | | met |
 | data edges in the dark, 0 and 30 uA | 0 | 0 | 0 at every corner | | met |
-| power-down current, ff_hot | at most 2 uA | | 0.76 uA | | met |
+| power-down current, ff_hot, routed logic | at most 2 uA | | 0.77 uA | | met |
 | active power, tt | at most 14 mW | 7.05 (5 uA) and 7.45 mW (450 uA) | | | met |
 | bit errors, 127 bits, 5 and 450 uA | 0 | 0 and 0 | 0 at every corner | | met |
 | bits checked | at least 127 | 127 | 127 | | met |
 | gain settling | at most 2 us | 0 and 0.98 us | 0.98 us (ss_cold) | | met |
-| window span | at least 6.02 dB | 9.67 dB | 9.43 dB (ff_hot) | | met |
+| window span | at least 6.02 dB | 9.67 dB | 9.42 dB (ff_hot) | | met |
 | window span, 8 samples | at least 6.02 dB | 8.42 to 10.7 dB | | | met |
 | window delay margin, low and high | at least 1 ns | 3.68 and 4.50 ns | 3.22 ns (ss_hot, low) | | met |
 | window delay margin, 8 samples | at least 1 ns | 3.54 to 3.79 ns | | | met |
 | slicer kick on outp minus outn | at most 1 mV | 0.10 mV | 0.14 mV (ss_cold) | | met |
 | slicer hysteresis | 1 to 10 mV | 2.98 mV | 2.19 (ss_cold) to 5.21 mV (ff_hot) | | met |
-| offset left at the slicer, 8 samples | within 4 mV | -0.81 to 2.37 mV | 3.28 mV (ff_hot, 78 dBohm, 30 uA) | | met |
+| offset left at the slicer, 8 samples | within 4 mV | -0.81 to 2.37 mV | 3.27 mV (ff_hot, 78 dBohm, 30 uA) | | met |
 | offset integrator, 8 samples | 0.3 to 1.5 V | 0.61 to 1.36 V | 0.55 to 1.42 V | | met |
 | vref | 1.0 to 1.25 V | 1.12 V | 1.09 (ss_hot) to 1.13 V (ff_cold) | | met |
 | vpd drop at 255 uA | at most 0.3 V | 0.24 V | 0.28 V (ss_hot) | | met |
@@ -98,35 +104,43 @@ Run S2 is `make check` on 2026-12-23 on 8 cores: `signoff run signoff/botar.toml
 | logic bench failures | 0 | 0 | | | met |
 | outputs unknown after reset | 0 | 0 | | | met |
 | drc, lvs, pex of the tia leaf | zero errors, match | | | | met |
-| model rows, flow rows | | | | | not built, pending |
+| model bandwidth at 78 dBohm | at least 70 MHz | 144 MHz | 105 MHz (ff_hot) | | met, model |
+| model bandwidth against the transistors | within 10% | 0.35% | 3.9% (ff_cold) | | met, model |
+| model sensitivity at a bit error rate of 1e-9 (stretch) | under 1 uA pp | 0.53 uA | 0.56 uA (ff_hot) | | met, model |
+| routing and antenna violations of the logic | 0 | 0 and 0 | | | met, routed |
+| worst setup and hold slack, slow corner | at least 0 | 3.91 and 0.156 ns | | | met, routed |
+| worst setup and hold slack, fast corner | at least 0 | 4.70 and 0.113 ns | | | met, routed |
 
-In the link bench the logic reset is released at 0.1 us and the light starts at 3 us, after the 64-clock acquisition. At tt the eye at the sampling point is 8.5 ns wide out of 10 ns at 5 uA and 5.5 ns at 450 uA (S2).
+In the link bench the logic reset is released at 0.1 us and the light starts at 3 us, after the 64-clock acquisition. At tt the eye at the sampling point is 8.5 ns wide out of 10 ns at 5 uA and 5.5 ns at 450 uA (S3).
 
 The corner crossings (slow and cold at both supplies, fast and hot at the low supply, passives against transistors) are recorded in Corner crossings, under doc/; every binding row holds there.
 
 ### CPU time
 
-S2 took 14.7 minutes on 8 cores and 106 CPU minutes in all. The figures below are the summed durations of each bench's ngspice runs in S2, one thread a run on a loaded machine, so they bound its CPU time from above.
+S3 took 77 minutes on 8 cores, 48 of them for the receiver's rows and 24 for its faults. The figures below are the durations of each bench's runs in S3, one thread a run with all 8 cores busy, so they bound its CPU time from above. Every bench took about three times as long as in S2 (14.7 minutes, 106 CPU minutes) with the same decks; the cause was not looked into.
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| wake | 28 | 37.2 | 92 s |
-| link | 10 | 27.3 | 199 s |
-| window_delay | 13 | 7.2 | 35 s |
-| loop | 40 | 6.0 | 13 s |
-| offset | 96 | 5.4 | 7 s |
-| psrr | 90 | 5.4 | 8 s |
-| kick | 5 | 3.5 | 50 s |
-| pd | 1 | 2.4 | 146 s |
-| ac | 40 | 2.4 | 5 s |
-| hysteresis | 5 | 1.6 | 21 s |
-| window | 13 | 1.2 | 6 s |
-| noise | 5 | 0.4 | 6 s |
-| bias | 5 | 0.2 | 2 s |
+| wake | 28 | 118.9 | 277 s |
+| link | 10 | 100.7 | 699 s |
+| model | 5 | 41.2 | 609 s |
+| window_delay | 13 | 25.1 | 131 s |
+| loop | 40 | 21.8 | 49 s |
+| psrr | 90 | 16.1 | 30 s |
+| offset | 96 | 15.7 | 22 s |
+| kick | 5 | 12.8 | 162 s |
+| pd | 1 | 8.3 | 498 s |
+| hysteresis | 5 | 5.8 | 75 s |
+| ac | 40 | 5.6 | 13 s |
+| window | 13 | 4.4 | 26 s |
+| flow | 1 | 2.7 | 165 s |
+| noise | 5 | 1.2 | 18 s |
+| bias | 5 | 0.7 | 10 s |
+| logic | 1 | 0.1 | 7 s |
 
-The faults rerun their rows at every corner (82 s for the receiver, 4 s for the tia leaf), and drc, lvs and pex of the leaf take about 10 s.
+The faults rerun their rows at every corner, two runs at a time (24 minutes for the receiver, most of it the model bench under the bias fault, 6 s for the tia leaf), and drc, lvs and pex of the leaf take about 20 s.
 
-Rows not yet met, and parts not yet built, are listed in signoff/pending, which CI prints. The gain step error is a stretch row: the resistor corners alone move the untrimmed transimpedance by about 1.2 dB, so it misses at every corner but tt.
+Rows not yet met, and parts not yet built, would be listed in signoff/pending, which CI prints; none are left. The gain step error is a stretch row: the resistor corners alone move the untrimmed transimpedance by about 1.2 dB, so it misses at every corner but tt.
 
 ## Sign-off
 
@@ -137,4 +151,4 @@ The project is judged by `signoff`, the sign-off command installed on the build 
     make link        # the whole receiver on PRBS7 at the typical corner
     make check       # the tests and the whole sign-off run
 
-`make ac CORNER=ss_cold` and the like run one bench at one corner, `make layout` draws the tia leaf, `make crossings` runs the corner crossings, and the logic benches run with `make logic`. ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout, Python 3 with NumPy and the SKY130 kit under PDK_ROOT are needed; .ci/run installs the Debian packages and calls `make check`.
+`make ac CORNER=ss_cold` and the like run one bench at one corner, `make layout` draws the tia leaf, `make crossings` runs the corner crossings, the logic benches run with `make logic`, and `make logic-gates` reruns the flow. ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, netgen, KLayout, Python 3 with NumPy, SciPy and Matplotlib and the SKY130 kit under PDK_ROOT are needed; .ci/run installs the Debian and Python packages and calls `make check`.
