@@ -308,7 +308,7 @@ def supply_curves(run_dir, header, netlist):
     folder = simulate(run_dir, header, netlist, "ripple", "ripple", gain=78, ambient=AMBIENT)
     freq, (inp, inn, outp, outn) = read_columns(folder / "ripple_supply.txt", 4)
     icm, ocm = 0.5 * (inp + inn), 0.5 * (outp + outn)
-    common_freq, (cmp_, cmn) = read_columns(folder / "ripple_common.txt", 2)
+    _, (cmp_, cmn) = read_columns(folder / "ripple_common.txt", 2)
     conversion = (cmp_ - cmn) / (0.5 * (cmp_ + cmn))
     curves = {"freq_hz": freq.tolist(), "icm_re": icm.real.tolist(), "icm_im": icm.imag.tolist(),
               "ocm_re": ocm.real.tolist(), "ocm_im": ocm.imag.tolist(),
@@ -321,7 +321,7 @@ def closed_loop_bandwidth(run_dir, header, netlist):
     folder = simulate(run_dir, header, netlist, "closed_loop", "closed_loop",
                       gain=78, ambient=AMBIENT)
     freq, (out,) = read_columns(folder / "closed_loop_ac.txt", 1)
-    return transimpedance.measured_bandwidth(freq, out, REFERENCE_HZ), (freq, out)
+    return transimpedance.measured_bandwidth(freq, out, REFERENCE_HZ)
 
 
 def main():
@@ -339,7 +339,7 @@ def main():
         step["offset"] = offset_step(run_dir, header, netlist, gain)
         parameters["steps"][str(gain)] = step
     parameters["supply"], ripple_freq, ripple_db = supply_curves(run_dir, header, netlist)
-    bw_transistor, _ = closed_loop_bandwidth(run_dir, header, netlist)
+    bw_transistor = closed_loop_bandwidth(run_dir, header, netlist)
     parameters["transistor"] = {"bw_mhz": bw_transistor / 1e6,
                                 "psrr_freq_hz": ripple_freq.tolist(),
                                 "psrr_db": ripple_db.tolist()}

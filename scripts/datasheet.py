@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import plots, transimpedance  # noqa: E402
+from model.bench import BenchError, read_columns  # noqa: E402
 from model.parameters import ParameterError, load  # noqa: E402
 from model.sweeps import read_psrr  # noqa: E402
 
@@ -228,8 +229,8 @@ def main(argv=None):
         spec_dir = options.receiver / "spec"
         model_dir = run_folder(spec_dir, "model", "tt")
         parameters = load(model_dir / "params.json")
-        data = np.loadtxt(model_dir / "closed_loop/closed_loop_ac.txt", ndmin=2)
-        closed_loop = (data[:, 0], data[:, 1] + 1j * data[:, 2])
+        frequency, (response,) = read_columns(model_dir / "closed_loop/closed_loop_ac.txt", 1)
+        closed_loop = (frequency, response)
         wake = read_trace(run_folder(spec_dir, "wake", "tt_ambient_3e-05") / "wake.dat")
         eye = read_trace(run_folder(spec_dir, "link", "tt_amplitude_5e-06") / "eye.dat")
 
@@ -240,7 +241,7 @@ def main(argv=None):
                  plots.draw_supply(parameters, run, folder / "supply.png", read_psrr(model_dir / "psrr.csv")),
                  draw_wake(*wake, run, folder / "wake.png"),
                  draw_eye(*eye, options.eye_start, run, folder / "eye.png")]
-    except (DatasheetError, ParameterError, ValueError, OSError, KeyError) as error:
+    except (DatasheetError, BenchError, ParameterError, ValueError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
