@@ -20,7 +20,9 @@ save v(outp) v(outn) v(in) v(xdut.xcore.inn) v(vpd)
 op
 ac dec 40 1e6 1e8
 let ripple = vm(outp,outn)
-meas ac worst max ripple from=1e6 to=1e8
+wrdata psrr.dat ripple
+* the sweep is the band, so the measure takes every point: with to=1e8 it leaves out the 100 MHz point
+meas ac worst max ripple
 let psrr_db = -20*log10(worst)
 let ocm_down = -db((v(outp)+v(outn))/2)
 let icm_down = -db((v(in)+v(xdut.xcore.inn))/2)
