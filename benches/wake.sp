@@ -20,20 +20,21 @@ iph vpd pj dc {ambient}
 xdut in vpd outp outn data gain1 gain0 clk rstn iref pd vdd 0 botar
 xload data 0 0 vdd vdd dq sky130_fd_sc_hd__buf_1
 
-* settled value from the last 2 us of a 12 us run; icarus allows one transient a run
+* the 64-clock acquisition ends by 3.8 us, by 4.7 us with rstn_late=1; the settled value is the mean
+* of the last 1 us of an 8 us run, as icarus allows one transient a run
 .control
 save v(outp) v(outn) v(data)
-tran 5n 12u
+tran 5n 8u
 let vd = v(outp) - v(outn)
-meas tran vfinal avg vd from=10u to=12u
+meas tran vfinal avg vd from=7u to=8u
 let err = abs(vd - vfinal)
 meas tran tlast when err=0.01 cross=last
 let t_settle_us = (tlast - 1u)*1e6
 print t_settle_us
 wrdata wake.dat vd
 
-* a dark receiver must hold data still once settled
-let late = time ge 7u
+* a dark receiver must hold data still once settled, counted from 6 us, 5 us after the release
+let late = time ge 6u
 let high = v(data) gt vsupply/2
 let count = length(high)
 let data_edges = mean(abs(high[1,count-1] - high[0,count-2])*late[1,count-1])*(count-1)

@@ -21,7 +21,7 @@ xslc_load ib_slc ib_slc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 * differential drive: a slow ramp of both signs for the thresholds, then one 10 ns bit
 * The bit amplitude is set from the measured threshold before each bit run.
 vramp_gain ramp_gain 0 1
-vramp ramp 0 pwl(0 0 1u 0 4u {swing/2} 10u {-swing/2} 13u 0)
+vramp ramp 0 pwl(0 0 1u 0 4u {swing/2} 10u {-swing/2})
 vbit_amplitude bit_amplitude 0 0
 vbit bit 0 pwl(0 0 10n 0 11n 1 20n 1 21n 0)
 bdrive drive 0 v=v(ramp_gain)*v(ramp) + v(bit_amplitude)*v(bit)
@@ -48,10 +48,12 @@ vthreshold threshold 0 0
 
 * Each bit run measures from the input crossing the threshold. The margin is the time from the flag
 * rising to the input falling back below the threshold, and a flag that never rises counts as
-* rising at the end of the run.
+* rising at the end of the run. The flag time is the first time point above half the supply, read to
+* the bit runs' 20 ps step. The ramp run ends at the ramp's negative peak, past which no threshold is
+* crossed.
 .control
 save v(vid_pos) v(vid_neg) v(flag_high) v(flag_low) v(half) v(threshold)
-tran 5n 13u
+tran 5n 10u
 meas tran vth_hi_pos find v(vid_pos) when v(flag_high)=v(half) rise=1 td=1u
 meas tran vth_hi_neg find v(vid_neg) when v(flag_high)=v(half) rise=1 td=4u
 meas tran vth_lo_pos find v(vid_pos) when v(flag_low)=v(half) rise=1 td=1u
@@ -72,7 +74,7 @@ let bit_hi_neg = -1.25*vth_hi_neg
 * low flag, positive bit
 alter vthreshold dc = tran1.vth_lo_pos
 alter vbit_amplitude dc = tran1.bit_lo_pos
-tran 10p 40n 0 10p
+tran 10p 40n 0 20p
 meas tran t_up_lo_pos when v(vid_pos)=v(threshold) rise=1
 meas tran t_down_lo_pos when v(vid_pos)=v(threshold) fall=1
 let above = v(flag_low) gt v(half)
@@ -85,7 +87,7 @@ print margin_lo_pos_ns delay_lo_pos_ns
 * low flag, negative bit
 alter vthreshold dc = tran1.vth_lo_neg
 alter vbit_amplitude dc = tran1.bit_lo_neg
-tran 10p 40n 0 10p
+tran 10p 40n 0 20p
 meas tran t_up_lo_neg when v(vid_neg)=v(threshold) rise=1
 meas tran t_down_lo_neg when v(vid_neg)=v(threshold) fall=1
 let above = v(flag_low) gt v(half)
@@ -98,7 +100,7 @@ print margin_lo_neg_ns delay_lo_neg_ns
 * high flag, positive bit
 alter vthreshold dc = tran1.vth_hi_pos
 alter vbit_amplitude dc = tran1.bit_hi_pos
-tran 10p 40n 0 10p
+tran 10p 40n 0 20p
 meas tran t_up_hi_pos when v(vid_pos)=v(threshold) rise=1
 meas tran t_down_hi_pos when v(vid_pos)=v(threshold) fall=1
 let above = v(flag_high) gt v(half)
@@ -111,7 +113,7 @@ print margin_hi_pos_ns delay_hi_pos_ns
 * high flag, negative bit
 alter vthreshold dc = tran1.vth_hi_neg
 alter vbit_amplitude dc = tran1.bit_hi_neg
-tran 10p 40n 0 10p
+tran 10p 40n 0 20p
 meas tran t_up_hi_neg when v(vid_neg)=v(threshold) rise=1
 meas tran t_down_hi_neg when v(vid_neg)=v(threshold) fall=1
 let above = v(flag_high) gt v(half)
