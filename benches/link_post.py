@@ -67,12 +67,17 @@ def best_phase(time, data, vdd, bits, first, count):
     return phases[first_index + length // 2], length * PHASE_STEP if fewest == 0 else 0.0
 
 
+def counted_bits(time, gain1, gain0, vdd):
+    """Index of the first counted bit, and the time of the last gain change after the light starts or None."""
+    change = last_change(time, gain_codes(time, gain1, gain0, vdd))
+    begin = max(START + FLOOR, (change or START) + FREEZE)
+    return math.ceil((begin - START) / PERIOD - 1e-9), change
+
+
 def measure(path, vdd):
     time, data, gain1, gain0 = read(path)
     bits = prbs7(BITS)
-    change = last_change(time, gain_codes(time, gain1, gain0, vdd))
-    begin = max(START + FLOOR, (change or START) + FREEZE)
-    first = math.ceil((begin - START) / PERIOD - 1e-9)
+    first, change = counted_bits(time, gain1, gain0, vdd)
     phase, eye = best_phase(time, data, vdd, bits, first, COUNT)
     errors, checked = errors_at(time, data, vdd, bits, first, COUNT, phase)
     return {"bit_errors": errors, "bits_checked": checked, "agc_settle_us": ((change - START) * 1e6 if change else 0.0),

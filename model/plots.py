@@ -19,8 +19,7 @@ DPI = 100
 
 
 def caption(parameters, run):
-    return (f"run {run}: model at {parameters.corner}, {parameters.temp_c:g} C, {parameters.vdd_v:g} V, "
-            f"from {parameters.path}")
+    return f"run {run}: model at {parameters.corner}, {parameters.temp_c:g} C, {parameters.vdd_v:g} V"
 
 
 def _figure():

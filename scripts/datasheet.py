@@ -8,6 +8,7 @@ writes doc/datasheet_table.rst and the figures in doc/plots/.
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,14 +21,17 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from model import plots, transimpedance  # noqa: E402
+import link_post  # noqa: E402
+from model import plots, supply, transimpedance  # noqa: E402
 from model.bench import BenchError, read_columns  # noqa: E402
 from model.parameters import ParameterError, load  # noqa: E402
-from model.sweeps import read_psrr  # noqa: E402
+from model.sweeps import REJECTION_MIN_DB, SWEEP_GAIN_DB  # noqa: E402
+from prbs import PERIOD, START  # noqa: E402
 
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed"}
-BIT_S = 10e-9
+BIT_S = PERIOD
 
 
 class DatasheetError(ValueError):
@@ -58,6 +62,16 @@ def read_values(path):
     return rows
 
 
+def corner_supply(path, name):
+    """Supply voltage of one corner of a limits file."""
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    for corner in corners:
+        if corner.get("name") == name:
+            return float(corner["vdd"])
+    raise DatasheetError(f"{path}: no corner {name}")
+
+
 def read_limits(*paths):
     """[[spec]] tables of the limits and configuration files, in order, with their origin."""
     specs = []
@@ -66,6 +80,13 @@ def read_limits(*paths):
             data = tomllib.load(handle)
         specs += [dict(spec, origin=Path(path).stem.split(".")[0]) for spec in data.get("spec", [])]
     return specs
+
+
+def spec_named(specs, name):
+    for spec in specs:
+        if spec["name"] == name:
+            return spec
+    raise DatasheetError(f"no row {name} in the limits")
 
 
 def summary(values):
@@ -149,14 +170,76 @@ def read_trace(path, columns=2):
     return data[:, 0], data[:, 1]
 
 
-def fold(time, value, start_s, period_s=2 * BIT_S):
-    """Traces of value against time modulo period, one per period from start_s."""
-    keep = time >= start_s
+def counted_span(path, vdd):
+    """First counted bit, number of bits counted, and the start and end of their slots in s, as link_post counts."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found")
+    checked = link_post.measure(path, vdd)["bits_checked"]
+    time, _, gain1, gain0 = link_post.read(path)
+    first, _ = link_post.counted_bits(time, gain1, gain0, vdd)
+    if checked < 2:
+        raise DatasheetError(f"{path}: {checked} bits counted, too few to fold")
+    return first, checked, START + first * PERIOD, START + (first + checked) * PERIOD
+
+
+def fold(time, value, start_s, stop_s, period_s=2 * BIT_S):
+    """Traces of value against time modulo period, one per period from start_s until stop_s."""
+    keep = (time >= start_s) & (time < stop_s)
     time, value = time[keep], value[keep]
     if time.size < 2:
-        raise DatasheetError(f"no samples after {start_s:g} s to fold")
+        raise DatasheetError(f"no samples from {start_s:g} to {stop_s:g} s to fold")
     index = np.floor((time - start_s) / period_s).astype(int)
     return [((time[index == k] - start_s) % period_s, value[index == k]) for k in np.unique(index)]
+
+
+def read_ripple(path):
+    """Frequency and supply rejection in dB from the psrr bench's differential ripple per volt of supply ripple."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}")
+    if data.shape[1] != 2 or data.shape[0] < 10:
+        raise DatasheetError(f"{path}: expected 2 columns of an ac sweep, got shape {data.shape}")
+    frequency, ripple = data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data)) or np.any(ripple <= 0) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise DatasheetError(f"{path}: frequencies must rise from above 0 and the ripple must be positive")
+    return frequency, -20 * np.log10(ripple)
+
+
+def psrr_runs(spec_dir, corner, ambient_a, samples):
+    """The nominal psrr run folder and those of mismatch samples 1 to samples, at one corner and ambient."""
+    folder = Path(spec_dir) / "psrr"
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder} not found")
+    pattern = re.compile(rf"{re.escape(corner)}_ambient_([-+.0-9eE]+)(?:_sample_(\d+))?")
+    found = {}
+    for run in folder.iterdir():
+        match = pattern.fullmatch(run.name)
+        if match and run.is_dir() and math.isclose(float(match[1]), ambient_a, rel_tol=1e-6, abs_tol=1e-12):
+            found[int(match[2] or 0)] = run
+    wanted = set(range(samples + 1))
+    if set(found) != wanted:
+        raise DatasheetError(f"{folder}: runs at {corner} and {ambient_a:g} A are {sorted(found)}, "
+                             f"expected the nominal (0) and samples 1 to {samples}")
+    return found[0], [found[number] for number in range(1, samples + 1)]
+
+
+def worst_curve(curves, low_hz=supply.LOW_HZ, high_hz=supply.HIGH_HZ):
+    """Label and rejection in dB of the curve that falls lowest from low_hz to high_hz, both ends included."""
+    if not curves:
+        raise DatasheetError("no curves to compare")
+    lowest = {}
+    for label, (frequency, db) in curves.items():
+        inside = (frequency >= low_hz * (1 - 1e-9)) & (frequency <= high_hz * (1 + 1e-9))
+        if not inside.any():
+            raise DatasheetError(f"curve {label} has no point from {low_hz:g} to {high_hz:g} Hz")
+        lowest[label] = float(np.min(db[inside]))
+    label = min(lowest, key=lowest.get)
+    return label, lowest[label]
 
 
 def figure(title, xlabel, ylabel):
@@ -178,7 +261,8 @@ def save(canvas, path, caption):
 
 def draw_transimpedance(parameters, closed_loop, run, path):
     frequency = np.geomspace(1e5, 2e9, 300)
-    canvas, axes = figure("Transimpedance at the four steps, 30 uA ambient", "frequency (Hz)", "|Zt| (dBohm)")
+    canvas, axes = figure(f"Transimpedance at {len(parameters.steps)} steps, 30 uA ambient", "frequency (Hz)",
+                          "|Zt| (dBohm)")
     for gain_db, step in parameters.steps.items():
         level = 20 * np.log10(np.abs(transimpedance.transimpedance(step, frequency)))
         axes.semilogx(frequency, level, label=f"model, {gain_db} dBohm, {transimpedance.bandwidth(step) / 1e6:.0f} MHz")
@@ -200,11 +284,39 @@ def draw_wake(time, value, run, path):
     return save(canvas, path, f"run {run}: wake bench at tt, extracted tia")
 
 
-def draw_eye(time, value, start_s, run, path):
-    canvas, axes = figure("Eye at the TIA output, 5 uA peak, 30 uA ambient", "time (ns)", "outp - outn (mV)")
-    for segment_time, segment_value in fold(time, value, start_s):
+def draw_eye(time, value, span, run, path):
+    first, count, start_s, stop_s = span
+    canvas, axes = figure(f"Eye at the TIA output over the {count} counted bits, 5 uA pp, 30 uA ambient",
+                          "time (ns)", "outp - outn (mV)")
+    for segment_time, segment_value in fold(time, value, start_s, stop_s):
         axes.plot(segment_time * 1e9, segment_value * 1e3, color="C0", lw=0.4, alpha=0.5)
-    return save(canvas, path, f"run {run}: link bench at tt, PRBS7 at 100 Mb/s, extracted tia")
+    return save(canvas, path, f"run {run}: link bench at tt, PRBS7 at 100 Mb/s, extracted tia, bits {first} to "
+                              f"{first + count - 1} ({start_s * 1e6:.2f} to {stop_s * 1e6:.2f} us) as counted by "
+                              "benches/link_post.py")
+
+
+def draw_supply(parameters, runs, run, path, gain_db=SWEEP_GAIN_DB):
+    """Model, nominal transistors and mismatch samples; runs holds {ambient: (nominal, [samples])}."""
+    step = parameters.step(gain_db)
+    frequency = np.geomspace(supply.LOW_HZ, supply.HIGH_HZ, 300)
+    count = max(len(samples) for _, samples in runs.values())
+    canvas, axes = figure(f"Supply rejection at {gain_db} dBohm and tt, transistors with {count} mismatch samples",
+                          "frequency (Hz)", "supply rejection (dB)")
+    axes.semilogx(frequency, supply.rejection(step, parameters.supply, frequency), color="k",
+                  label=f"model, {parameters.ambient_a * 1e6:g} uA")
+    for color, (ambient_a, (nominal, samples)) in zip(("C0", "C3"), sorted(runs.items())):
+        axes.semilogx(*nominal, color=color, lw=1.4, label=f"nominal, {ambient_a * 1e6:g} uA")
+        for curve in samples:
+            axes.semilogx(*curve, color=color, lw=0.5, alpha=0.6)
+        label, worst_db = worst_curve({number: curve for number, curve in enumerate(samples, 1)})
+        axes.plot([], [], color=color, lw=0.5, alpha=0.6,
+                  label=f"samples, {ambient_a * 1e6:g} uA, worst {worst_db:.1f} dB (sample {label})")
+    axes.axhline(REJECTION_MIN_DB, color="0.5", ls=":", label="limit")
+    axes.set_xlim(supply.LOW_HZ, supply.HIGH_HZ)
+    axes.set_ylim(0, 110)
+    axes.legend(fontsize=7, loc="lower center", ncol=2)
+    return save(canvas, path, f"run {run}: psrr bench at tt with the extracted tia, and the model at "
+                              f"{parameters.corner}, {parameters.temp_c:g} C, {parameters.vdd_v:g} V fitted to it")
 
 
 def main(argv=None):
@@ -213,18 +325,22 @@ def main(argv=None):
     parser.add_argument("--receiver", type=Path, default=ROOT / "build/signoff/botar")
     parser.add_argument("--leaf", type=Path, default=ROOT / "build/signoff/tia")
     parser.add_argument("--output", type=Path, default=ROOT / "doc")
-    parser.add_argument("--eye-start", type=float, default=4e-6, help="first folded bit, in s")
+    parser.add_argument("--model", type=Path, help="a make model-run folder whose fit at tt has every step")
+    parser.add_argument("--model-run", help="name of that model run, for the transimpedance figure")
     options = parser.parse_args(argv)
     run = options.run.strip()
     if not run:
         parser.error("--run is empty; name the run, for example make datasheet RUN=S3")
+    if (options.model is None) != (not options.model_run):
+        parser.error("--model and --model-run go together")
 
     try:
         values = read_values(options.receiver / "spec/values.csv")
         values.update(read_values(options.leaf / "spec/values.csv"))
-        specs = read_limits(ROOT / "signoff/botar.limits.toml", ROOT / "signoff/botar.toml",
-                            ROOT / "signoff/tia.limits.toml")
+        limits = ROOT / "signoff/botar.limits.toml"
+        specs = read_limits(limits, ROOT / "signoff/botar.toml", ROOT / "signoff/tia.limits.toml")
         text = table(specs, values, run)
+        psrr = spec_named(specs, "psrr")
 
         spec_dir = options.receiver / "spec"
         model_dir = run_folder(spec_dir, "model", "tt")
@@ -232,15 +348,26 @@ def main(argv=None):
         frequency, (response,) = read_columns(model_dir / "closed_loop/closed_loop_ac.txt", 1)
         closed_loop = (frequency, response)
         wake = read_trace(run_folder(spec_dir, "wake", "tt_ambient_3e-05") / "wake.dat")
-        eye = read_trace(run_folder(spec_dir, "link", "tt_amplitude_5e-06") / "eye.dat")
+        link = run_folder(spec_dir, "link", "tt_amplitude_5e-06")
+        eye = read_trace(link / "eye.dat")
+        span = counted_span(link / "link.dat", corner_supply(limits, "tt"))
+        ripple = {}
+        for ambient_a in psrr["at"]["ambient"]:
+            nominal, samples = psrr_runs(spec_dir, "tt", ambient_a, psrr["samples"])
+            curves = [read_ripple(folder / "psrr.dat") for folder in samples]
+            ripple[ambient_a] = (read_ripple(nominal / "psrr.dat"), curves)
 
         folder = options.output / "plots"
         folder.mkdir(parents=True, exist_ok=True)
-        paths = [draw_transimpedance(parameters, closed_loop, run, folder / "transimpedance.png"),
+        stepped, stepped_run = parameters, run
+        if options.model is not None:
+            stepped = load(run_folder(options.model / "spec", "model", "tt") / "params.json")
+            stepped_run = f"{options.model_run.strip()} (model) and {run} (transistors)"
+        paths = [draw_transimpedance(stepped, closed_loop, stepped_run, folder / "transimpedance.png"),
                  plots.draw_noise(parameters, run, folder / "noise.png"),
-                 plots.draw_supply(parameters, run, folder / "supply.png", read_psrr(model_dir / "psrr.csv")),
+                 draw_supply(parameters, ripple, run, folder / "supply.png"),
                  draw_wake(*wake, run, folder / "wake.png"),
-                 draw_eye(*eye, options.eye_start, run, folder / "eye.png")]
+                 draw_eye(*eye, span, run, folder / "eye.png")]
     except (DatasheetError, BenchError, ParameterError, ValueError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -6,11 +6,19 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import datasheet  # noqa: E402
+import link_post  # noqa: E402
+from model import plots  # noqa: E402
+from model.parameters import load  # noqa: E402
+from prbs import PERIOD, START  # noqa: E402
+from test_link_post import VDD, waveform  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
+SAMPLE = ROOT / "tests/cases/model/params.json"
 
 
 def write(folder, text):
@@ -85,11 +93,144 @@ class Fold(unittest.TestCase):
     def test_fold_two_bits(self):
         time = np.arange(0, 100e-9, 1e-9)
         value = np.sin(2 * np.pi * time / 20e-9)
-        segments = datasheet.fold(time, value, 10e-9)
+        segments = datasheet.fold(time, value, 10e-9, 100e-9)
         self.assertEqual(len(segments), 5)
         for segment_time, segment_value in segments:
             self.assertLess(segment_time.max(), 20e-9)
             np.testing.assert_allclose(segment_value, np.sin(2 * np.pi * (segment_time + 10e-9) / 20e-9), atol=1e-9)
+
+    def test_fold_stops_at_the_end_of_the_span(self):
+        time = np.arange(0, 100e-9, 1e-9)
+        segments = datasheet.fold(time, time, 10e-9, 50e-9)
+        self.assertEqual(len(segments), 2)
+        self.assertEqual(segments[-1][1].max(), 49e-9)
+
+
+class CountedSpan(unittest.TestCase):
+    def span(self, table):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "link.dat"
+            np.savetxt(path, table)
+            return datasheet.counted_span(path, VDD), link_post.measure(path, VDD)["bits_checked"]
+
+    def test_clean_record(self):
+        (first, count, start, stop), _ = self.span(waveform())
+        self.assertEqual((first, count), (200, 127))
+        self.assertAlmostEqual(start, START + 2e-6, delta=1e-12)
+        self.assertAlmostEqual(stop, START + 327 * PERIOD, delta=1e-12)
+
+    def test_late_gain_change_moves_and_shortens_the_span(self):
+        (first, count, start, stop), checked = self.span(waveform(changes=[(START + 2.4e-6, 1)]))
+        self.assertEqual(first, 272)
+        self.assertEqual(count, checked)
+        self.assertLess(count, 127)
+        self.assertAlmostEqual(stop - start, count * PERIOD, delta=1e-12)
+
+    def test_missing_or_garbled_record_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.counted_span("/nonexistent/link.dat", VDD)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "link.dat"
+            path.write_text("\n".join("0 1 0 1" for _ in range(20)))
+            with self.assertRaises(ValueError):
+                datasheet.counted_span(path, VDD)
+
+    def test_tt_supply_from_the_limits(self):
+        limits = ROOT / "signoff/botar.limits.toml"
+        self.assertEqual(datasheet.corner_supply(limits, "tt"), 1.8)
+        self.assertEqual(datasheet.corner_supply(limits, "ss_hot"), 1.71)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.corner_supply(limits, "tt_hot")
+
+
+def write_ripple(path, frequency, ripple):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, np.column_stack([frequency, ripple]))
+
+
+class Ripple(unittest.TestCase):
+    def test_known_curve(self):
+        frequency = np.geomspace(1e6, 1e8, 12)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "psrr.dat"
+            write_ripple(path, frequency, np.where(np.arange(12) < 6, 0.01, 0.001))
+            read_frequency, rejection = datasheet.read_ripple(path)
+        np.testing.assert_allclose(read_frequency, frequency)
+        np.testing.assert_allclose(rejection[:6], 40.0)
+        np.testing.assert_allclose(rejection[6:], 60.0)
+
+    def test_missing_short_or_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "psrr.dat"
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.read_ripple(path)
+            write_ripple(path, [1e6, 1e7, 1e8], [0.01, 0.01, 0.01])
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.read_ripple(path)
+            path.write_text("1e6 0.01\n" * 5 + "1e7 lost\n" * 10)
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.read_ripple(path)
+            write_ripple(path, np.geomspace(1e6, 1e8, 12), np.linspace(-0.01, 0.01, 12))
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.read_ripple(path)
+
+    def test_worst_curve_in_both_orders(self):
+        frequency = np.array([1e6, 1e7, 1e8])
+        low, high = (frequency, np.array([60.0, 45.0, 50.0])), (frequency, np.array([55.0, 52.0, 48.0]))
+        self.assertEqual(datasheet.worst_curve({1: low, 2: high}), (1, 45.0))
+        self.assertEqual(datasheet.worst_curve({2: high, 1: low}), (1, 45.0))
+
+    def test_worst_curve_keeps_to_the_band(self):
+        frequency = np.array([1e5, 1e6, 1e8, 1e9])
+        curves = {1: (frequency, np.array([20.0, 50.0, 50.0, 20.0])),
+                  2: (frequency, np.array([60.0, 45.0, 60.0, 60.0]))}
+        self.assertEqual(datasheet.worst_curve(curves), (2, 45.0))
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.worst_curve({})
+
+
+class PsrrRuns(unittest.TestCase):
+    def test_picks_corner_ambient_and_samples_in_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            psrr = Path(folder) / "psrr"
+            names = ["tt_ambient_0", "tt_ambient_3e-05", "ss_hot_ambient_3e-05_sample_1"]
+            names += [f"tt_ambient_{ambient}_sample_{number}" for ambient in ("0", "3e-05") for number in range(1, 11)]
+            for name in names:
+                (psrr / name).mkdir(parents=True)
+            nominal, samples = datasheet.psrr_runs(folder, "tt", 30e-6, 10)
+        self.assertEqual(nominal.name, "tt_ambient_3e-05")
+        self.assertEqual([run.name for run in samples], [f"tt_ambient_3e-05_sample_{n}" for n in range(1, 11)])
+
+    def test_missing_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            psrr = Path(folder) / "psrr"
+            for name in ["tt_ambient_3e-05", "tt_ambient_3e-05_sample_1", "tt_ambient_3e-05_sample_3"]:
+                (psrr / name).mkdir(parents=True)
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.psrr_runs(folder, "tt", 30e-6, 3)
+            (psrr / "tt_ambient_3e-05_sample_2").mkdir()
+            (psrr / "tt_ambient_3e-05").rmdir()
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.psrr_runs(folder, "tt", 30e-6, 3)
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.psrr_runs(Path(folder) / "elsewhere", "tt", 30e-6, 3)
+
+
+class Captions(unittest.TestCase):
+    def test_model_caption_names_run_not_path(self):
+        parameters = load(SAMPLE)
+        text = plots.caption(parameters, "T1")
+        self.assertEqual(text, f"run T1: model at {parameters.corner}, {parameters.temp_c:g} C, {parameters.vdd_v:g} V")
+        self.assertNotIn("/", text)
+
+
+class Figures(unittest.TestCase):
+    def test_supply_figure_from_curves(self):
+        frequency = np.geomspace(1e6, 1e8, 20)
+        runs = {30e-6: ((frequency, np.full(20, 50.0)), [(frequency, np.full(20, 45.0 + n)) for n in range(3)])}
+        with tempfile.TemporaryDirectory() as folder:
+            path = datasheet.draw_supply(load(SAMPLE), runs, "T1", Path(folder) / "supply.png")
+            self.assertEqual(path.read_bytes()[:8], b"\x89PNG\r\n\x1a\n")
 
 
 if __name__ == "__main__":

@@ -63,6 +63,15 @@ class LinkPost(unittest.TestCase):
         self.assertAlmostEqual(earlier["agc_settle_us"], 0.4, delta=0.01)
         self.assertEqual(earlier["bits_checked"], 127)
 
+    def test_counted_bits(self):
+        table = waveform()
+        first, change = link_post.counted_bits(table[:, 0], table[:, 3], table[:, 5], VDD)
+        self.assertEqual((first, change), (200, None))
+        table = waveform(changes=[(START + 0.3e-6, 2), (START + 2.4e-6, 1)])
+        first, change = link_post.counted_bits(table[:, 0], table[:, 3], table[:, 5], VDD)
+        self.assertEqual(first, 272)
+        self.assertAlmostEqual(change, START + 2.4e-6, delta=0.2e-9)
+
     def test_changes_before_the_light_are_ignored(self):
         figures = self.measure(waveform(changes=[(START - 0.5e-6, 2), (START - 0.2e-6, 3)]))
         self.assertEqual(figures["agc_settle_us"], 0)
