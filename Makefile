@@ -10,7 +10,7 @@ include model/model.mk
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check test pattern $(BENCHES) logic layout plot crossings datasheet
+.PHONY: all check test pattern $(BENCHES) logic layout plot crossings datasheet threshold-search
 
 all: logic-vvp
 
@@ -45,9 +45,14 @@ crossings: logic-vvp layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(SIGNOFF) sim benches/crossings.toml offset psrr --corner $(CROSSINGS) --out build/crossings-samples
 
-# datasheet table and figures from the last make check, for example make datasheet RUN=S3
+# noiseless error onset of the link at tt, 0 and 30 uA, outside CI; results in doc/threshold_search.rst
+threshold-search: logic-vvp layout
+	python3 scripts/threshold_search.py --run "$(RUN)"
+
+# datasheet table and figures from the last make check, with the four-step model of a make model-run,
+# for example make datasheet RUN=S4 MODEL_RUN_NAME=M2
 datasheet:
-	python3 scripts/datasheet.py --run "$(RUN)"
+	python3 scripts/datasheet.py --run "$(RUN)" --model $(MODEL_RUN) --model-run "$(MODEL_RUN_NAME)"
 
 # every configuration runs even when one fails, so the whole record is printed
 check: test layout

@@ -179,3 +179,63 @@ Review of the work orders
      - high
      - The slicer has hysteresis; the kick bench drives the slicer through the receiver's own TIA and compares outp minus outn with the slicer powered down; every corner holds zero dark data edges.
      - kick bench, hysteresis bench, wake bench (project rows slicer_kick, slicer_hysteresis, dark_edges)
+
+Review of the signed-off receiver
+---------------------------------
+
+The receiver as signed off in run S3 was read again as at a design review, with its CI repeated on a clean clone and the whole receiver run outside CI beyond its specified conditions. The sensitivity findings, E1, E2 and E9, are answered by a model that counts every term of the decision and by a bench that holds it against the transistors. The circuit that lowers the threshold, the squelch, the supply rejection at three sigma and the two light-transient benches are not built yet, and each stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - The model's sensitivity, 0.52 to 0.56 uA pp in run S3, was the noise alone, while the noiseless link at tt made tens of errors in 127 bits above 0.53 uA pp, because a bit must also clear half the hysteresis and the offset left at the decision.
+     - high
+     - The sensitivity is now [(H + 2 abs(V_trip)) / Zt + 2 Q sqrt(i_n^2 + i_s^2)] / (1 - 2 abs(r) - c), each term from a transistor run at that corner (model/sensitivity.py, model/decision.py). With its noise at zero the same equation predicts the noiseless onset at tt, which the link holds within 20%. The honest figure misses the stretch goal of 1 uA pp at every corner; failure note "Sensitivity against its threshold".
+     - model bench at every corner (stretch row sensitivity, its terms printed beside it); threshold bench (project rows threshold_above, threshold_below, threshold_bits); make threshold-search, recorded in Noiseless error onset of the link (run T1); signoff/pending row stretch-sensitivity
+   * - E2
+     - The offset loop nulls the slicer's first stage only, and the stages behind it add their own offsets, with no row on the trip centre.
+     - medium
+     - The trip bench measures, per mismatch sample, the threshold on outp minus outn against the loop-nulled operating point, and splits it into the loop's residual at s1 and the trip of the stages behind s1. The model takes the worst of 8 samples. Moving what sets the threshold ahead of the sense point is left to the threshold circuit, which brings the row's limit.
+     - trip bench over 8 samples at tt, ss_cold and ff_hot (project row trip_centre, printed without a limit); signoff/pending row review-e2-trip-centre
+   * - E3
+     - A transient has no noise, so the dark-edge row cannot see the chatter that about 0.37 mV rms would cause at the trip points.
+     - medium
+     - Not built yet: a dark bench with seeded noise, and a squelch where the hysteresis must shrink.
+     - signoff/pending row review-e3-dark-noise
+   * - E4
+     - Supply rejection is set by mismatch, and mean minus 3 sigma over 40 samples at ss_hot is 26.2 dB.
+     - medium
+     - Not built yet. The psrr bench now measures the whole band, including the 100 MHz point that its window left out (failure note "Supply rejection measured short of 100 MHz").
+     - signoff/pending row review-e4-psrr-3sigma
+   * - E5
+     - No bench steps the ambient during data.
+     - low
+     - Not built yet.
+     - signoff/pending row review-e5-ambient-step
+   * - E6
+     - Woken into live light, the gain waits for the acquisition and settles 3.3 us after the light.
+     - low
+     - Not built yet.
+     - signoff/pending row review-e6-wake-into-light
+   * - E7
+     - CI took 62 minutes on 8 cores.
+     - medium
+     - The model bench fits the 78 dBohm step alone in CI, which is the step its rows hold (make model-run fits all four), and traces the sink's range in slow mode only. The wake, link and window-delay benches were trimmed where no row reads, each checked at every corner against the untrimmed deck.
+     - README, CPU time of each bench in run S4
+   * - E8
+     - The dark-edge row named the wrong window, and the noise row did not say that it leaves out the shot noise of the ambient.
+     - low
+     - Corrected in the row and in the README and datasheet, which give the shot noise of 30 uA beside the noise row.
+     - project row dark_edges; README and datasheet
+   * - E9
+     - The offset loop removes the light's own average with a time constant of about 2.4 us, so at the first counted bit the eye's midpoint is still a fifth of the amplitude away, and the eye plot overlaid the unsettled bits.
+     - medium
+     - The model counts the residual r at the first counted bit, from a burst of the link's light at the figure's own amplitude, as a term of the sensitivity. The eye plot shows the counted bits only. A faster start of the burst is left to the threshold circuit.
+     - model bench (residual printed at every corner); datasheet eye figure; signoff/pending row review-e9-burst-start

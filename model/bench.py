@@ -4,9 +4,16 @@ model's figures at 78 dBohm against the transistors' own closed loop on the same
 Run by the sign-off command as the model bench; it works in $SIGNOFF_DIR and includes
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks. Outside sign-off, point those three at a
 folder made by `signoff sim ... model` and run `python3 -m model.bench`.
+
+The rows hold the 78 dBohm step only, so that is the step fitted by default; BOTAR_MODEL_STEPS
+names others for the sweeps (make model-run fits all four). The decision's trip centre is taken
+over the nominal run and eight mismatch samples, drawn with the kit's mismatch switch and the
+seeds 1 to 8, so the sensitivity holds the worst of them.
 """
 
+import dataclasses
 import json
+import math
 import os
 import re
 import shutil
@@ -16,14 +23,24 @@ from pathlib import Path
 
 import numpy as np
 
-from model import fit, noise, offset, sensitivity, supply, transimpedance
+from model import decision, fit, noise, offset, sensitivity, supply, transimpedance
 from model.parameters import load
 
 STEPS = (60, 66, 72, 78)
 AMBIENT = 30e-6
 BER = 1e-9
 REFERENCE_HZ = 10e6
-DECKS = Path(__file__).resolve().parent / "decks"
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "model/decks"
+TRIP_DECK = ROOT / "benches/trip.sp"
+SEEDS = tuple(range(1, 9))
+BURST_START = 0.2e-6
+BURST_GUESS = 0.12
+BURST_RERUN = 0.2
+
+sys.path.insert(0, str(ROOT / "benches"))
+import link_post  # noqa: E402
+import prbs  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -43,31 +60,84 @@ def environment():
     return run_dir, header, netlist
 
 
+def steps_to_fit(text=None):
+    """The gain steps that BOTAR_MODEL_STEPS names, 78 dBohm by default and always."""
+    text = os.environ.get("BOTAR_MODEL_STEPS", "78") if text is None else text
+    try:
+        steps = sorted({int(word) for word in text.replace(",", " ").split()})
+    except ValueError:
+        raise BenchError(f"BOTAR_MODEL_STEPS: {text!r} is not a list of gain steps")
+    if 78 not in steps or not set(steps) <= set(STEPS):
+        raise BenchError(f"BOTAR_MODEL_STEPS: {text!r} must hold 78 and only steps of {STEPS}")
+    return tuple(steps)
+
+
+def flatten(path, leaves):
+    """A netlist with its includes written out, but for the files named in leaves (the netlist brings those)."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            included = path.parent / words[1].strip("\"'")
+            if included.name not in leaves:
+                lines.append(flatten(included, leaves))
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def prepare(run_dir, root):
-    """Receiver core without its cell includes (the netlist brings the cells) and the fixtures."""
-    core = [line for line in (root / "spice/botar_core.sp").read_text().splitlines()
-            if not line.lower().startswith(".include")]
-    (run_dir / "core.sp").write_text("\n".join(core) + "\n")
+    """The receiver without its cells' files (the netlist brings the cells), core alone and whole, the
+    fixtures and the burst's light, which starts at BURST_START."""
+    leaves = {line.split()[1] for line in (root / "spice/botar_core.sp").read_text().splitlines()
+              if line.lower().startswith(".include")}
+    (run_dir / "core.sp").write_text(flatten(root / "spice/botar_core.sp", leaves) + "\n")
+    whole = flatten(root / "spice/botar.sp", leaves).replace("$ROOT", str(root))
+    (run_dir / "botar.sp").write_text(whole + "\n")
     shutil.copy(root / "benches/fixtures.sp", run_dir / "fixtures.sp")
+    (run_dir / "burst_pattern.sp").write_text(
+        prbs.deck_text(prbs.prbs7(prbs.BITS), BURST_START, "burst_pattern"))
+
+
+def mismatch_header(header, seed, run_dir):
+    """The corner's header with the kit's mismatch switched on and its own seed, as a file in run_dir."""
+    text = header.read_text()
+    text, switched = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+    text, seeded = re.subn(r"^(\.option seed=)\d+\b", rf"\g<1>{seed}", text, flags=re.M)
+    if switched != 1 or seeded != 1:
+        raise BenchError(f"{header}: expected one '.param MC_MM_SWITCH=0' and one '.option seed=', "
+                         f"found {switched} and {seeded}")
+    path = run_dir / f"header_seed_{seed}.spice"
+    path.write_text(text)
+    return path
 
 
 def simulate(run_dir, header, netlist, deck, tag, **params):
-    """Runs one deck in its own folder with its .param line set, and returns that folder."""
-    text = (DECKS / f"{deck}.sp").read_text()
+    """Runs one deck in its own folder with its .param line set, and returns that folder.
+
+    deck is a name in model/decks or the path of a bench deck on the receiver core."""
+    path = deck if isinstance(deck, Path) else DECKS / f"{deck}.sp"
+    stem = path.stem
+    text = path.read_text()
     text = text.replace(".include header.spice", f".include {header}")
     text = text.replace(".include cells.spice", f".include {netlist}")
     text = text.replace(".include core.sp", f".include {run_dir / 'core.sp'}")
-    text = text.replace(".include fixtures.sp", f".include {run_dir / 'fixtures.sp'}")
-    for name, value in params.items():
-        text, count = re.subn(rf"^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text, flags=re.M)
+    for top, written in (("botar_core.sp", "core.sp"), ("botar.sp", "botar.sp")):
+        text = text.replace(f".include ../spice/{top}",
+                            f".include {header}\n.include {netlist}\n.include {run_dir / written}")
+    for copied in ("fixtures.sp", "burst_pattern.sp"):
+        text = text.replace(f".include {copied}", f".include {run_dir / copied}")
+    text = text.replace(".include link_pattern.sp", f".include {ROOT / 'benches/link_pattern.sp'}")
+    for key, value in params.items():
+        text, count = re.subn(rf"^(\.param .*\b{key}=)\S+", rf"\g<1>{value}", text, flags=re.M)
         if count != 1:
-            raise BenchError(f"{deck}: no .param {name} to set")
+            raise BenchError(f"{stem}: no .param {key} to set")
 
     folder = run_dir / tag
     folder.mkdir(exist_ok=True)
-    (folder / f"{deck}.sp").write_text(text)
+    (folder / f"{stem}.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=log,
+        result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     output = (folder / "run.log").read_text()
     failed = [line for line in output.splitlines()
@@ -317,11 +387,85 @@ def supply_curves(run_dir, header, netlist):
     return curves, freq, transistor
 
 
-def closed_loop_bandwidth(run_dir, header, netlist):
+def closed_loop(run_dir, header, netlist):
+    """The transistors' closed loop at 78 dBohm with the offset loop closed: (frequency, Zt)."""
     folder = simulate(run_dir, header, netlist, "closed_loop", "closed_loop",
                       gain=78, ambient=AMBIENT)
     freq, (out,) = read_columns(folder / "closed_loop_ac.txt", 1)
-    return transimpedance.measured_bandwidth(freq, out, REFERENCE_HZ)
+    return freq, out
+
+
+def trip(run_dir, header, netlist, seed=None):
+    """(hysteresis, trip centre) on outp - outn in V, nominal or for one mismatch seed."""
+    used, tag = (header, "trip") if seed is None else (mismatch_header(header, seed, run_dir), f"trip_seed_{seed}")
+    folder = simulate(run_dir, used, netlist, TRIP_DECK, tag, ambient=AMBIENT)
+    values = printed(folder / "run.log")
+    missing = [name for name in ("hyst_mv", "trip_centre_mv") if name not in values]
+    if missing:
+        raise BenchError(f"{folder}/run.log: {', '.join(missing)} not printed")
+    return values["hyst_mv"].real * 1e-3, values["trip_centre_mv"].real * 1e-3
+
+
+def trips(run_dir, header, netlist, seeds=SEEDS):
+    """The nominal trip and one for each seed; the seeds must differ, or mismatch did not act."""
+    nominal = trip(run_dir, header, netlist)
+    samples = [trip(run_dir, header, netlist, seed) for seed in seeds]
+    if len(samples) > 1 and len(set(samples)) == 1:
+        raise BenchError(f"all {len(samples)} mismatch samples of the trip gave {samples[0]}, so mismatch did not act")
+    return nominal, samples
+
+
+def burst_residual(run_dir, header, netlist, amplitude):
+    """r at the link's first counted bit for PRBS7 light of this amplitude, with the eye's amplitude."""
+    folder = simulate(run_dir, header, netlist, "burst", f"burst_{amplitude * 1e9:.0f}n",
+                      ambient=AMBIENT, amplitude=amplitude)
+    path = folder / "burst.txt"
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2:
+        raise BenchError(f"{path}: {table.shape[1]} columns, expected 2")
+    centre = round(link_post.FLOOR / prbs.PERIOD)
+    return decision.residual(table[:, 0], table[:, 1], prbs.prbs7(prbs.BITS), BURST_START, prbs.PERIOD, centre)
+
+
+def slicer_noise(run_dir, header, netlist):
+    """(i_n, i_s): the circuit's noise where the slicer decides and the ambient's shot noise, in A rms."""
+    folder = simulate(run_dir, header, netlist, "slicer_noise", "slicer_noise", ambient=AMBIENT)
+    freq, (_, second) = read_columns(folder / "slicer_ac.txt", 2)
+    path = folder / "slicer_noise.txt"
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape != (freq.size, 2) or not np.allclose(table[:, 0], freq, rtol=1e-6):
+        raise BenchError(f"{path}: expected the ac run's {freq.size} frequencies, got shape {table.shape}")
+    return (decision.integrated_noise(freq, table[:, 1], second),
+            decision.shot_noise(AMBIENT, freq, second))
+
+
+def decision_terms(run_dir, header, netlist, freq, response, hysteresis_v, trip_v, noisy=True):
+    """The sensitivity's terms, with the residual taken near the figure that they give.
+
+    The residual grows with the amplitude, as the offset amplifier's input swings further, so the
+    burst runs at the figure that a residual of BURST_GUESS would give, and once more at the new
+    figure where that differs by more than BURST_RERUN. Where the residual and the closure shut
+    the eye at that amplitude, no larger one is received either, and the terms say so."""
+    noise_a, shot_a = slicer_noise(run_dir, header, netlist) if noisy else (0.0, 0.0)
+    terms = sensitivity.Terms(
+        hysteresis_v=hysteresis_v, trip_v=trip_v, transimpedance_ohm=decision.midband(freq, response),
+        residual=BURST_GUESS, noise_a=noise_a, shot_a=shot_a,
+        closure=decision.closure(freq, response, prbs.prbs7(127), prbs.PERIOD, prbs.EDGE,
+                                 link_post.LATENCY))
+    amplitude = sensitivity.sensitivity(terms)
+    if not math.isfinite(amplitude):
+        return terms, None
+    residual, _ = burst_residual(run_dir, header, netlist, amplitude)
+    terms = dataclasses.replace(terms, residual=residual)
+    figure = sensitivity.sensitivity(terms)
+    if not math.isfinite(figure) or abs(figure / amplitude - 1) <= BURST_RERUN:
+        return terms, amplitude
+    residual, _ = burst_residual(run_dir, header, netlist, figure)
+    return dataclasses.replace(terms, residual=residual), figure
 
 
 def main():
@@ -334,15 +478,22 @@ def main():
                   "temp_c": float(os.environ["SIGNOFF_TEMP"]),
                   "vdd_v": float(os.environ["SIGNOFF_VDD"]),
                   "ambient_a": AMBIENT, "steps": {}}
-    for gain in STEPS:
+    for gain in steps_to_fit():
         step = open_loop_step(run_dir, header, netlist, tia, gain)
         step["offset"] = offset_step(run_dir, header, netlist, gain)
         parameters["steps"][str(gain)] = step
     parameters["supply"], ripple_freq, ripple_db = supply_curves(run_dir, header, netlist)
-    bw_transistor = closed_loop_bandwidth(run_dir, header, netlist)
+    freq, response = closed_loop(run_dir, header, netlist)
+    bw_transistor = transimpedance.measured_bandwidth(freq, response, REFERENCE_HZ)
     parameters["transistor"] = {"bw_mhz": bw_transistor / 1e6,
                                 "psrr_freq_hz": ripple_freq.tolist(),
                                 "psrr_db": ripple_db.tolist()}
+
+    nominal, samples = trips(run_dir, header, netlist)
+    terms, amplitude = decision_terms(run_dir, header, netlist, freq, response,
+                                      *decision.worst_threshold(samples))
+    parameters["decision"] = dict(dataclasses.asdict(terms), residual_amplitude_a=amplitude,
+                                  nominal_trip=list(nominal), sample_trips=[list(pair) for pair in samples])
 
     path = run_dir / "params.json"
     path.write_text(json.dumps(parameters, indent=1))
@@ -353,11 +504,20 @@ def main():
     report(model, bw_transistor)
 
 
+def print_terms(terms):
+    """Each term of the decision beside its total."""
+    print(f"hyst_mv = {terms.hysteresis_v * 1e3:.4g}")
+    print(f"trip_mv = {terms.trip_v * 1e3:.4g}")
+    print(f"zt_kohm = {terms.transimpedance_ohm * 1e-3:.4g}")
+    print(f"threshold_uapp = {sensitivity.threshold_a(terms) * 1e6:.4g}")
+    print(f"residual_pct = {terms.residual * 100:.3g}")
+    print(f"closure_pct = {terms.closure * 100:.3g}")
+
+
 def report(model, bw_transistor):
     step = model.step(78)
     bw = transimpedance.bandwidth(step, REFERENCE_HZ)
-    circuit = noise.input_rms(step)
-    pp = sensitivity.sensitivity(step, model.ambient_a, BER)
+    terms = model.decision
     worst_db, worst_hz = supply.worst_rejection(step, model.supply)
     slow = offset.time_constant(step, "slow")
     fast = offset.time_constant(step, "fast")
@@ -365,8 +525,15 @@ def report(model, bw_transistor):
     print(f"transistor_bw_mhz = {bw_transistor / 1e6:.4g}")
     print(f"bw_mhz = {bw / 1e6:.4g}")
     print(f"bw_error_pct = {abs(bw / bw_transistor - 1) * 100:.3g}")
-    print(f"sensitivity_uapp = {pp * 1e6:.4g}")
-    print(f"noise_na = {circuit * 1e9:.4g}")
+    figure = sensitivity.sensitivity(terms, BER)
+    if not math.isfinite(figure):
+        print("model bench: the residual and the closure shut the eye, so no amplitude is received", file=sys.stderr)
+    print(f"sensitivity_uapp = {figure * 1e6:.4g}")
+    print_terms(terms)
+    print(f"decision_noise_na = {terms.noise_a * 1e9:.4g}")
+    print(f"shot_noise_na = {terms.shot_a * 1e9:.4g}")
+    print(f"noise_term_uapp = {sensitivity.noise_a(terms, BER) * 1e6:.4g}")
+    print(f"noise_na = {noise.input_rms(step) * 1e9:.4g}")
     print(f"psrr_db = {worst_db:.4g}")
     print(f"tau_slow_us = {slow * 1e6:.4g}")
     print(f"tau_fast_us = {fast * 1e6:.4g}")

@@ -9,8 +9,9 @@ RUN          ?=
 
 .PHONY: model-run model-sweeps model-plots
 
+# the rows need the 78 dBohm step alone; the sweeps and figures take all four
 model-run: layout
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(MODEL_RUN)
+	BOTAR_MODEL_STEPS="60 66 72 78" $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(MODEL_RUN)
 
 model-sweeps:
 	python3 -m model.sweeps --params $(PARAMS) --run "$(RUN)" --psrr $(PSRR_CSV) --output $(MODEL_RECORD)

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .sensitivity import Terms
+
 STEPS_DB = (60, 66, 72, 78)
 NOISE_GROUPS = ("pair", "ri", "rf", "sink", "pedestal")
 NOISE_KINDS = ("voltage", "current", "output")
@@ -105,6 +107,7 @@ class Parameters:
     steps: dict
     supply: Supply
     transistor_bandwidth_hz: float = None
+    decision: Terms = None
 
     def step(self, gain_db):
         if gain_db not in self.steps:
@@ -219,6 +222,13 @@ def _supply(reader, data):
                   cm_to_dm=reader.number(data, "supply.cm_to_dm"))
 
 
+def _decision(reader, data):
+    values = {name: reader.not_negative(data, f"decision.{name}") for name in ("hysteresis_v", "noise_a", "shot_a")}
+    values.update({name: reader.number(data, f"decision.{name}") for name in ("trip_v", "residual", "closure")})
+    values["transimpedance_ohm"] = reader.positive(data, "decision.transimpedance_ohm")
+    return Terms(**values)
+
+
 def load(path):
     """Parameters from the model bench's JSON file at path."""
     path = Path(path)
@@ -252,7 +262,11 @@ def load(path):
         transistor = reader.table(data, "transistor")
         transistor_bandwidth_hz = reader.positive(transistor, "transistor.bw_mhz") * 1e6
 
+    decision = None
+    if data.get("decision") is not None:
+        decision = _decision(reader, reader.table(data, "decision"))
+
     return Parameters(path=path, corner=corner, temp_c=reader.number(data, "temp_c"),
                       vdd_v=reader.positive(data, "vdd_v"), ambient_a=reader.not_negative(data, "ambient_a"),
                       steps=dict(sorted(steps.items())), supply=_supply(reader, reader.table(data, "supply")),
-                      transistor_bandwidth_hz=transistor_bandwidth_hz)
+                      transistor_bandwidth_hz=transistor_bandwidth_hz, decision=decision)

@@ -61,9 +61,9 @@ def step_figures(parameters):
 
 
 def sensitivity_sweep(parameters, ambients=SENSITIVITY_AMBIENTS_A, bit_error_rate=sensitivity.BIT_ERROR_RATE):
-    """Circuit noise and sensitivity of every step at each ambient current."""
+    """Circuit noise and the noise term of the sensitivity of every step at each ambient current."""
     return {gain_db: {"circuit_rms_a": noise.input_rms(step),
-                      "sensitivity_app": {ambient: sensitivity.sensitivity(step, ambient, bit_error_rate)
+                      "noise_limit_app": {ambient: sensitivity.noise_limit(step, ambient, bit_error_rate)
                                           for ambient in ambients}}
             for gain_db, step in parameters.steps.items()}
 
@@ -151,26 +151,43 @@ def _transimpedance_lines(parameters):
 
 
 def _sensitivity_lines(parameters):
-    sweep = sensitivity_sweep(parameters)
+    terms = parameters.decision
+    if terms is None:
+        raise ValueError(f"{parameters.path}: no decision terms, so no sensitivity; rerun the model bench")
     q = sensitivity.q_factor()
-    lines = _section("Sensitivity")
-    lines += [f"Sensitivity is 2 Q sqrt(i_circuit^2 + i_shot^2) at a bit error rate of "
-              f"{_exponent(sensitivity.BIT_ERROR_RATE)} (Q = {q:.3f}), with the ambient's shot noise weighted by the "
-              "transimpedance as the circuit noise is. Under "
+    figure = sensitivity.sensitivity(terms)
+    lines = _section(f"Sensitivity at {SWEEP_GAIN_DB} dBohm")
+    lines += [f"Sensitivity is [(H + 2 |V_trip|) / Zt + 2 Q sqrt(i_n^2 + i_s^2)] / (1 - 2 |r| - c) at a bit error "
+              f"rate of {_exponent(sensitivity.BIT_ERROR_RATE)} (Q = {q:.3f}), with the terms that the model bench "
+              f"measured on the transistors at {parameters.ambient_a * 1e6:.0f} uA ambient. Under "
               f"{SENSITIVITY_MAX_APP * 1e6:.0f} uA peak-to-peak is a stretch goal.", ""]
+    rows = [["hysteresis H", f"{terms.hysteresis_v * 1e3:.2f} mV"],
+            ["trip centre V_trip, worst of the samples", f"{terms.trip_v * 1e3:+.2f} mV"],
+            ["transimpedance Zt at 10 MHz", f"{terms.transimpedance_ohm * 1e-3:.2f} kohm"],
+            ["threshold (H + 2 abs(V_trip)) / Zt", f"{sensitivity.threshold_a(terms) * 1e6:.3f} uA pp"],
+            ["circuit noise where the slicer decides i_n", f"{terms.noise_a * 1e9:.1f} nA rms"],
+            ["shot noise of the ambient i_s", f"{terms.shot_a * 1e9:.1f} nA rms"],
+            ["noise term 2 Q sqrt(i_n^2 + i_s^2)", f"{sensitivity.noise_a(terms) * 1e6:.3f} uA pp"],
+            ["residual of the light's average r", f"{terms.residual * 100:.1f} %"],
+            ["closure of the closed loop c", f"{terms.closure * 100:.1f} %"],
+            ["sensitivity", f"{figure * 1e6:.3f} uA pp"],
+            ["noiseless error onset with these terms", f"{sensitivity.onset(terms) * 1e6:.3f} uA pp"]]
+    lines += _table(["term", "value"], rows)
+    lines += [f"Against the stretch goal: {_status(figure < SENSITIVITY_MAX_APP, stretch=True)}.", ""]
+
+    sweep = sensitivity_sweep(parameters)
+    lines += ["The noise term alone, 2 Q sqrt(i_circuit^2 + i_shot^2), with both integrated from 1 kHz to "
+              "100 MHz through each step's transimpedance, is below. It is not a sensitivity, because it leaves "
+              "out the decision's threshold, the residual and the closure, and its band stops at 100 MHz.", ""]
     rows = []
     for gain_db, values in sweep.items():
-        figures = values["sensitivity_app"]
+        figures = values["noise_limit_app"]
         row = [f"{gain_db}", f"{values['circuit_rms_a'] * 1e9:.1f}"]
         row += [f"{figures[ambient] * 1e6:.3f}" for ambient in SENSITIVITY_AMBIENTS_A]
-        row.append(_status(max(figures.values()) < SENSITIVITY_MAX_APP, stretch=True))
         rows.append(row)
     header = ["step (dBohm)", "circuit noise (nA rms)"]
-    header += [f"at {ambient * 1e6:.0f} uA (uA pp)" for ambient in SENSITIVITY_AMBIENTS_A]
-    lines += _table(header + ["status"], rows)
-    gain_db, worst = sensitivity.worst({gain_db: max(values["sensitivity_app"].values())
-                                        for gain_db, values in sweep.items()})
-    lines += [f"The worst step is {gain_db} dBohm at {worst * 1e6:.3f} uA peak-to-peak.", ""]
+    header += [f"noise term at {ambient * 1e6:.0f} uA (uA pp)" for ambient in SENSITIVITY_AMBIENTS_A]
+    lines += _table(header, rows)
     return lines
 
 

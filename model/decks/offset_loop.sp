@@ -22,8 +22,9 @@ csink sko ssink 1
 vsink ssink 0 dc 0 ac 0
 
 .control
-save v(outp) v(outn) v(xcore.s1p) v(xcore.s1n) v(xcore.xaoc.vint) i(vsink) i(lsink)
+save v(outp) v(outn) v(xcore.s1p) v(xcore.s1n) v(xcore.xaoc.vint) i(vsink) i(lsink) v(fast)
 op
+let vfast_v = v(fast)
 let vint_v = v(xcore.xaoc.vint)
 let sink_a = i(lsink)
 let pedestal_a = @m.xcore.xaoc.xped0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xaoc.xped1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xaoc.xped2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xaoc.xped3.msky130_fd_pr__nfet_01v8[id]
@@ -32,8 +33,11 @@ print vint_v sink_a pedestal_a c_int_f
 ac lin 1 1e5 1e5
 print v(outp,outn) v(xcore.s1p,xcore.s1n) v(xcore.xaoc.vint) i(vsink)
 
-* sink current against integrator voltage, traced by the ambient light it balances
-dc iph 0 180u 20u
-wrdata sink_range.txt v(xcore.xaoc.vint) i(lsink)
+* sink current against integrator voltage, traced by the ambient light it balances; slow mode only,
+* since the fast mode's sink is the same device
+if op1.vfast_v lt 0.5
+  dc iph 0 180u 20u
+  wrdata sink_range.txt v(xcore.xaoc.vint) i(lsink)
+end
 .endc
 .end

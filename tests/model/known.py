@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 import model
-from model import noise, supply, transimpedance
+from model import noise, sensitivity, supply, transimpedance
 from model.parameters import NoiseGroup, Offset, Step, Supply
 
 MISSED = 3
@@ -75,8 +75,17 @@ def supply_phasors():
     return model, known, 0.001
 
 
+def decision_terms():
+    """H = 3 mV, V_trip = -1 mV, Zt = 10 kohm, i_n = 30 nA, i_s = 40 nA, r = 0.1, c = 0.05:
+    (0.5 uA + 2 Q 50 nA) / 0.75 = 1.4664 uA at 1e-9."""
+    terms = sensitivity.Terms(hysteresis_v=3e-3, trip_v=-1e-3, transimpedance_ohm=1e4, residual=0.1,
+                              closure=0.05, noise_a=30e-9, shot_a=40e-9)
+    known = (0.5e-6 + 2 * 5.99781 * 50e-9) / 0.75
+    return sensitivity.sensitivity(terms), known, 0.001
+
+
 CHECKS = {"bandwidth": single_pole, "white_noise": white_noise, "flicker_noise": flicker_noise,
-          "supply": supply_phasors}
+          "supply": supply_phasors, "sensitivity": decision_terms}
 
 
 def missed(name):

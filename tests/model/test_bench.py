@@ -140,5 +140,53 @@ class Environment(unittest.TestCase):
                 bench.environment()
 
 
+class Steps(unittest.TestCase):
+    def test_default_and_named_steps(self):
+        self.assertEqual(bench.steps_to_fit("78"), (78,))
+        self.assertEqual(bench.steps_to_fit("78 60,66 72"), (60, 66, 72, 78))
+
+    def test_steps_without_78_or_unknown_fail(self):
+        for text in ("60 66", "78 70", "all"):
+            with self.assertRaises(bench.BenchError):
+                bench.steps_to_fit(text)
+
+
+class Mismatch(unittest.TestCase):
+    HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 num_threads=1\n.temp 27\n"
+
+    def test_switch_and_seed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text(self.HEADER)
+            text = bench.mismatch_header(header, 7, Path(folder)).read_text()
+        self.assertIn(".param MC_MM_SWITCH=1\n", text)
+        self.assertIn(".param MC_PR_SWITCH=0\n", text)
+        self.assertIn(".option seed=7 num_threads=1\n", text)
+
+    def test_a_header_without_the_switch_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text(self.HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"))
+            with self.assertRaises(bench.BenchError):
+                bench.mismatch_header(header, 7, Path(folder))
+
+
+class Flatten(unittest.TestCase):
+    def test_includes_written_out_but_the_leaves(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "top.sp").write_text("* top\n.include middle.sp\nxtop a b middle\n")
+            (folder / "middle.sp").write_text(".include leaf.sp\n.subckt middle a b\nxleaf a b leaf\n.ends middle\n")
+            (folder / "leaf.sp").write_text(".subckt leaf a b\nr1 a b 1k\n.ends leaf\n")
+            text = bench.flatten(folder / "top.sp", {"leaf.sp"})
+        self.assertEqual(text, "* top\n.subckt middle a b\nxleaf a b leaf\n.ends middle\nxtop a b middle")
+
+    def test_a_missing_include_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "top.sp").write_text(".include absent.sp\n")
+            with self.assertRaises(OSError):
+                bench.flatten(Path(folder) / "top.sp", set())
+
+
 if __name__ == "__main__":
     unittest.main()

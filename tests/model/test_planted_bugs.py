@@ -13,7 +13,7 @@ KNOWN = HERE / "known.py"
 MISSED = 3
 
 CAUGHT_BY = {"doubled_pole.patch": ["bandwidth"], "noise_bandwidth.patch": ["white_noise"],
-             "reversed_ripple.patch": ["supply"]}
+             "reversed_ripple.patch": ["supply"], "dropped_hysteresis.patch": ["sensitivity"]}
 
 
 def run_known(folder, checks):
