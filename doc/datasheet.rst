@@ -12,7 +12,7 @@ Features
 - Automatic gain control from two window comparators and a 25 MHz up/down counter, with a 64-clock acquisition after every reset
 - Limiting slicer with about 3 mV of hysteresis and a CMOS data output
 - One power-down pin that turns every branch off and pulls the photodiode bias low
-- Input-referred noise of about 34 nA rms at 78 dBohm with 30 uA ambient, and at least 30 dB of supply rejection from 1 to 100 MHz
+- Input-referred circuit noise of about 34 nA rms from 1 kHz to 100 MHz at 78 dBohm with 30 uA ambient, beside about 30 nA of the ambient's own shot noise, and at least 30 dB of supply rejection from 1 to 100 MHz
 
 Block diagram
 -------------
@@ -122,16 +122,85 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table is generated from run S3, `make check` on 2026-12-23: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners (tt at 1.8 V and 27 C; ss at 1.71 V with high resistance and capacitance at 100 and 0 C; ff at 1.89 V with low resistance and capacitance at 100 and 0 C), with 8 mismatch samples where a row asks for them. Min and max are taken over every corner, sample and condition of the row, and typ is the tt figure, or its range over the row's conditions (gain steps, ambient, signal level). The source column says what was simulated. Every receiver bench runs the tia leaf from its C-only extraction and the other leaves from their schematics with estimated wire loads ("extracted tia"). The tia leaf's own row runs the extraction alone ("extracted leaf"). The model rows come from the behavioural model fitted at each corner to block runs of the same netlist ("model"), the logic rows from the RTL in Icarus ("RTL"), and the flow rows from the routed layout of the logic ("routed").
+The table is generated from run S4, .ci/run calling `make check` on a clean clone on 2026-12-23: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners (tt at 1.8 V and 27 C; ss at 1.71 V with high resistance and capacitance at 100 and 0 C; ff at 1.89 V with low resistance and capacitance at 100 and 0 C), with 8 mismatch samples where a row asks for them. Min and max are taken over every corner, sample and condition of the row, and typ is the tt figure, or its range over the row's conditions (gain steps, ambient, signal level). The source column says what was simulated. Every receiver bench runs the tia leaf from its C-only extraction and the other leaves from their schematics with estimated wire loads ("extracted tia"). The tia leaf's own row runs the extraction alone ("extracted leaf"). The model rows come from the behavioural model fitted at each corner to block runs of the same netlist ("model"), the logic rows from the RTL in Icarus ("RTL"), and the flow rows from the routed layout of the logic ("routed").
 
 .. include:: datasheet_table.rst
 
-One row is not met. The gain step error is a stretch goal of 1 dB. It holds at tt, but the resistor corners alone move the untrimmed transimpedance by about 1.2 dB, so it misses at the other corners (failure note "Gain steps off nominal at the resistor corners"). Noise is an estimate from .noise of the analog receiver with its loops closed and a static gain code in place of the clocked logic, since ngspice has no periodic noise analysis.
+Two stretch rows are not met. The gain step error holds 1 dB at tt, but the resistor corners alone move the untrimmed transimpedance by about 1.2 dB, so it misses at the other corners (failure note "Gain steps off nominal at the resistor corners"). The model's sensitivity is 3.80 to 8.14 uA pp against under 1 uA (see Sensitivity below). The trip centre is printed over 8 mismatch samples without a limit, which comes with the threshold circuit. The noise row is the circuit's own noise, as the specification defines it, and leaves out the shot noise of the 30 uA ambient, 28.0 to 30.9 nA over the corners through the same transimpedance and band (model run M2), which adds in power. Noise is an estimate from .noise of the analog receiver with its loops closed and a static gain code in place of the clocked logic, since ngspice has no periodic noise analysis.
+
+Sensitivity
+-----------
+
+The sensitivity at a bit error rate of 1e-9 is the peak-to-peak photocurrent at which a bit clears every term of the slicer's decision:
+
+    i_pp = [ (H + 2 abs(V_trip)) / Zt + 2 Q sqrt(i_n^2 + i_s^2) ] / (1 - 2 abs(r) - c),   Q = 5.998
+
+H is the hysteresis and V_trip the trip centre on outp minus outn against the operating point that the offset loop has nulled, the worst of 8 mismatch samples. Zt is the transimpedance at 10 MHz. i_n is the circuit's noise at the slicer's second stage, where the hysteresis acts, integrated to 10 GHz, and i_s the shot noise of the 30 uA ambient through the same response. r is the share of the light's own average that the offset loop has not yet removed at the first counted bit, 2 us after the light arrives, and c the share of the eye that the closed loop's response closes on PRBS7. Every term is measured on the transistors at 78 dBohm with 30 uA ambient by the model bench (run S4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - H (mV)
+     - V_trip (mV)
+     - Zt (kohm)
+     - threshold (uA pp)
+     - i_n, i_s (nA rms)
+     - r (%)
+     - c (%)
+     - sensitivity (uA pp)
+   * - tt
+     - 2.52
+     - -4.61
+     - 7.93
+     - 1.48
+     - 82.0, 38.7
+     - 16.3
+     - 4.2
+     - 4.06
+   * - ss_hot
+     - 2.97
+     - -5.22
+     - 9.57
+     - 1.40
+     - 75.5, 34.7
+     - 23.9
+     - 5.3
+     - 5.11
+   * - ss_cold
+     - 1.74
+     - -4.09
+     - 9.50
+     - 1.04
+     - 69.7, 41.1
+     - 20.2
+     - 6.6
+     - 3.80
+   * - ff_hot
+     - 4.55
+     - -6.04
+     - 6.55
+     - 2.54
+     - 106, 33.8
+     - 22.4
+     - 7.5
+     - 8.14
+   * - ff_cold
+     - 2.61
+     - -4.33
+     - 6.45
+     - 1.75
+     - 92.2, 38.2
+     - 12.9
+     - 9.9
+     - 4.58
+
+With its noise at zero and the nominal trip, the same equation predicts the amplitude at which the noiseless link starts to make errors: 0.819 uA pp at tt and 30 uA. The link on transistors makes 44 errors in 127 bits at 0.8 times that amplitude and none at 1.2 times (threshold bench, run S4), and its first error-free amplitude lies between 0.835 and 0.872 uA pp (run T1, Noiseless error onset of the link). The figure is held by the threshold, the noise beyond 100 MHz and the residual in about equal parts (failure note "Sensitivity against its threshold").
 
 Typical performance
 -------------------
 
-Each figure is drawn by scripts/datasheet.py (`make datasheet RUN=S3`) from run S3 and names it.
+Each figure is drawn by scripts/datasheet.py (`make datasheet RUN=S4 MODEL_RUN_NAME=M2`) from run S4, and the transimpedance figure's model from run M2, and names them.
 
 .. image:: plots/transimpedance.png
 
@@ -143,7 +212,7 @@ Input-referred current noise density at tt and 78 dBohm from the model, with the
 
 .. image:: plots/supply.png
 
-Supply rejection at tt and 78 dBohm, from the model and from the transistors. The model is pessimistic from 2 to 100 MHz (failure note "Model supply ripple against the transistors").
+Supply rejection at tt and 78 dBohm, from the model and from the transistors, nominal and over the 8 mismatch samples at 0 and 30 uA that the row is judged on. The samples, not the nominal curve, set the row. The model is pessimistic from 2 to 100 MHz (failure note "Model supply ripple against the transistors").
 
 .. image:: plots/wake.png
 
@@ -151,12 +220,12 @@ Wake-up from power-down at tt, 78 dBohm and 30 uA ambient. pd falls at 1 us.
 
 .. image:: plots/eye.png
 
-Eye of outp - outn at tt on PRBS7 at 100 Mb/s, 5 uA peak-to-peak over 30 uA ambient, folded over two bits after the gain has settled.
+Eye of outp - outn at tt on PRBS7 at 100 Mb/s, 5 uA peak-to-peak over 30 uA ambient, folded over two bits, over the 127 bits that the link rows count.
 
 Behavioural model
 -----------------
 
-The model (model/) is a set of Python modules, one a quantity, whose parameters the model bench fits at each corner to short block runs of the same netlist. These are the open-loop TIA with its feedback ports driven and held, the device noise grouped into the input pair, Rf, Ri, the sink and the pedestal, the common-mode ripple, and the offset loop. The closed loop is Zt = (A Rs - Ro) P / (1 + A B + s Ro Cin P), with the two-pole open-loop gain A, the input pole P = 1 / (1 + s Rf Cin), the feedback factor B with its own pole, the output resistance Ro and the photocurrent's transresistance Rs. Its bandwidth at 78 dBohm is within 4% of the transistors at every corner in S3. Its sensitivity, ambient and supply-ripple sweeps are recorded in Model sweeps, under doc/.
+The model (model/) is a set of Python modules, one a quantity, whose parameters the model bench fits at each corner to short block runs of the same netlist. These are the open-loop TIA with its feedback ports driven and held, the device noise grouped into the input pair, Rf, Ri, the sink and the pedestal, the common-mode ripple, and the offset loop. The closed loop is Zt = (A Rs - Ro) P / (1 + A B + s Ro Cin P), with the two-pole open-loop gain A, the input pole P = 1 / (1 + s Rf Cin), the feedback factor B with its own pole, the output resistance Ro and the photocurrent's transresistance Rs. Its bandwidth at 78 dBohm is within 4% of the transistors at every corner in S4. The terms of the slicer's decision come from three more decks: the trip bench's deck over the nominal run and 8 mismatch samples, a burst of the link's light, and the noise at the slicer. Its sensitivity, ambient and supply-ripple sweeps are recorded in Model sweeps, under doc/.
 
 Layout
 ------

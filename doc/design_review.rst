@@ -227,7 +227,7 @@ The receiver as signed off in run S3 was read again as at a design review, with 
    * - E7
      - CI took 62 minutes on 8 cores.
      - medium
-     - The model bench fits the 78 dBohm step alone in CI, which is the step its rows hold (make model-run fits all four), and traces the sink's range in slow mode only. The wake, link and window-delay benches were trimmed where no row reads, each checked at every corner against the untrimmed deck.
+     - The model bench fits the 78 dBohm step alone in CI, which is the step its rows hold (make model-run fits all four), and traces the sink's range in slow mode only. The wake run ends at 8 us with its settled value from 7 to 8 us, the window-delay ramp ends at its last peak and its bit runs step at 20 ps, each checked at every corner against the untrimmed deck. The link bench keeps its 0.5 ns step, because a 5 ns bound passed the link's own rows but made the link optimistic near its error onset (5 errors at 0.911 uA pp and 0 uA ambient became none). Run S4, .ci/run on a clean clone, took 36 minutes on 8 cores.
      - README, CPU time of each bench in run S4
    * - E8
      - The dark-edge row named the wrong window, and the noise row did not say that it leaves out the shot noise of the ambient.

@@ -30,7 +30,7 @@ from model.parameters import ParameterError, load  # noqa: E402
 from model.sweeps import REJECTION_MIN_DB, SWEEP_GAIN_DB  # noqa: E402
 from prbs import PERIOD, START  # noqa: E402
 
-SOURCES = {"model": "model", "logic": "RTL", "flow": "routed"}
+SOURCES = {"model": "model", "threshold": "model against extracted tia", "logic": "RTL", "flow": "routed"}
 BIT_S = PERIOD
 
 
@@ -97,6 +97,8 @@ def summary(values):
 
 
 def status(spec, least, greatest):
+    if "min" not in spec and "max" not in spec:
+        return "printed, no limit yet"
     met = ("min" not in spec or least >= spec["min"]) and ("max" not in spec or greatest <= spec["max"])
     if met:
         return "met"
@@ -115,7 +117,7 @@ def limit_text(spec):
         parts.append(f"at least {number(spec['min'])}")
     if "max" in spec:
         parts.append(f"at most {number(spec['max'])}")
-    return " and ".join(parts)
+    return " and ".join(parts) or "none yet"
 
 
 def source(spec):

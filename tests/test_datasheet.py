@@ -43,6 +43,7 @@ class Summary(unittest.TestCase):
         self.assertEqual(datasheet.status({"min": 70}, 35, 200), "missed")
         self.assertEqual(datasheet.status({"max": 1, "stretch": True}, 0.1, 2.6), "missed (stretch)")
         self.assertEqual(datasheet.status({"min": 1, "max": 10}, 2, 11), "missed")
+        self.assertEqual(datasheet.status({"stretch": True}, -4.6, 1.8), "printed, no limit yet")
 
     def test_typical_range_in_table(self):
         specs = [{"name": "bandwidth", "about": "bandwidth", "min": 70, "unit": "MHz", "figure": "ac.bw_mhz",

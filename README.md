@@ -39,7 +39,7 @@ The sensitivity is [(H + 2 |V_trip|) / Zt + 2 Q sqrt(i_n^2 + i_s^2)] / (1 - 2 |r
 
 The sweeps are make targets (`make model-run CORNER=tt`, then `make model-sweeps RUN=...`), recorded in Model sweeps, under doc/, from run M2: `signoff sim` of the model bench alone at the five corners with `--samples 0 --out build/model` and all four steps on 2026-12-23.
 
-The datasheet, doc/datasheet.rst, gives the pins, operating conditions, the electrical characteristics over the corners and the main curves; `make datasheet RUN=...` regenerates its table and figures (scripts/datasheet.py) from the last `make check`.
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, the electrical characteristics over the corners and the main curves; `make datasheet RUN=... MODEL_RUN_NAME=...` regenerates its table and figures (scripts/datasheet.py) from the last `make check`, with the four-step transimpedance figure from the last `make model-run` folder.
 
 The tia leaf is drawn by layout/tia.tcl in batch Magic from the kit's device generators (`make layout`, picture doc/tia_layout.png by `make plot`). The input pair is a common-centroid, interdigitated array with end dummies and a guard ring, the two halves of every differential device are mirrored about one axis, and the Rf and Ri strings of the two sides are interleaved units with dummies at the row ends. The switch wells sit on vpd. Every receiver bench simulates the leaf's C-only extraction.
 
@@ -68,24 +68,24 @@ The tia leaf is drawn by layout/tia.tcl in batch Magic from the kit's device gen
 
 ## Results
 
-Run S3 is `make check` on 2026-12-23 on 8 cores: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners of the limits files (tt, ss_hot, ss_cold, ff_hot, ff_cold) and 8 mismatch samples where a row asks. The tia leaf is simulated from its C-only extraction, and the other leaves from their schematics with estimated wire loads. The schematic figures are from `signoff sim` runs of the same benches on the final tia schematic during design, with the first-cut offset loop and slicer, and are given only where the extraction moved a row by more than a few per cent. S3 ended SIGNOFF PASS for the receiver and for the tia leaf. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum from S3.
+Run S4 is .ci/run, which calls `make check`, on a clean clone with an empty HOME on 2026-12-23 on 8 cores: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners of the limits files (tt, ss_hot, ss_cold, ff_hot, ff_cold) and 8 mismatch samples where a row asks. The tia leaf is simulated from its C-only extraction, and the other leaves from their schematics with estimated wire loads. The schematic figures are from `signoff sim` runs of the same benches on the final tia schematic during design, with the first-cut offset loop and slicer, and are given only where the extraction moved a row by more than a few per cent. S4 ended SIGNOFF PASS for the receiver and for the tia leaf. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum from S4.
 
-| row | limit | tt (S3) | worst corner (S3) | schematic worst | status |
+| row | limit | tt (S4) | worst corner (S4) | schematic worst | status |
 |---|---|---|---|---|---|
 | bandwidth, every step, 0 and 30 uA | at least 70 MHz | 129 to 144 MHz | 99.6 MHz (ff_hot, 72 dBohm) | 87 MHz (ff_hot, 78 dBohm) | met |
 | tia_bandwidth, extracted leaf alone | at least 70 MHz | 129 to 144 MHz | 99.6 MHz (ff_hot, 72 dBohm) | | met |
 | peaking | under 1.5 dB | 0.11 to 0.48 dB | 0.65 dB (ff_cold, 78 dBohm) | 0.31 dB | met |
 | offset loop low corner | at most 200 kHz | 62 to 150 kHz | 161 kHz (ss_cold, 60 dBohm, 30 uA) | | met |
 | gain step error (stretch) | within 1 dB | 0.01 to 0.17 dB | 2.61 dB (ff_hot, 60 dBohm) | 2.70 dB | missed, stretch |
-| noise, 78 dBohm, 30 uA | at most 40 nA | 33.5 nA | 38.8 nA (ff_hot) | 37.2 nA | met |
-| supply rejection, 8 samples | at least 30 dB | 41.5 to 53.1 dB | 31.1 dB (ss_hot, 30 uA) | | met |
+| noise, 78 dBohm, 30 uA, the circuit alone | at most 40 nA | 33.5 nA | 38.8 nA (ff_hot) | 37.2 nA | met |
+| supply rejection, 8 samples | at least 30 dB | 41.0 to 53.1 dB | 30.9 dB (ss_hot, 30 uA) | | met |
 | output common mode below the supply, 30 and 100 MHz | at least 20 and 21 dB | 35.2 and 44.6 dB | 30.8 dB (ss_cold) and 36.8 dB (ff_hot) | | met |
 | input common mode below the supply, 100 MHz | at least 36 dB | 38.5 dB | 38.0 dB (ff_hot) | | met |
 | vpd below the supply, 100 MHz | at least 40 dB | 54.7 dB | 52.9 dB (ss_cold) | | met |
 | wake-up, 0 and 30 uA | at most 5 us | 1.39 and 1.50 us | 1.82 us (ss_cold, 30 uA) | | met |
 | wake-up, 8 samples | at most 5 us | 1.45 to 1.54 us | | | met |
-| wake-up, rstn 1 us after pd | at most 5 us | 1.39 and 1.50 us | 1.82 us (ss_cold) | | met |
-| data edges in the dark, 0 and 30 uA | 0 | 0 | 0 at every corner | | met |
+| wake-up, rstn 1 us after pd | at most 5 us | 1.38 and 1.50 us | 1.82 us (ss_cold) | | met |
+| data edges in the dark, 5 to 7 us after the release, 0 and 30 uA | 0 | 0 | 0 at every corner | | met |
 | power-down current, ff_hot, routed logic | at most 2 uA | | 0.77 uA | | met |
 | active power, tt | at most 14 mW | 7.05 (5 uA) and 7.45 mW (450 uA) | | | met |
 | bit errors, 127 bits, 5 and 450 uA | 0 | 0 and 0 | 0 at every corner | | met |
@@ -93,10 +93,11 @@ Run S3 is `make check` on 2026-12-23 on 8 cores: `signoff run signoff/botar.toml
 | gain settling | at most 2 us | 0 and 0.98 us | 0.98 us (ss_cold) | | met |
 | window span | at least 6.02 dB | 9.67 dB | 9.42 dB (ff_hot) | | met |
 | window span, 8 samples | at least 6.02 dB | 8.42 to 10.7 dB | | | met |
-| window delay margin, low and high | at least 1 ns | 3.68 and 4.50 ns | 3.22 ns (ss_hot, low) | | met |
-| window delay margin, 8 samples | at least 1 ns | 3.54 to 3.79 ns | | | met |
+| window delay margin, low and high | at least 1 ns | 3.66 and 4.50 ns | 3.22 ns (ss_hot, low) | | met |
+| window delay margin, 8 samples | at least 1 ns | 3.52 to 3.78 ns | | | met |
 | slicer kick on outp minus outn | at most 1 mV | 0.10 mV | 0.14 mV (ss_cold) | | met |
 | slicer hysteresis | 1 to 10 mV | 2.98 mV | 2.19 (ss_cold) to 5.21 mV (ff_hot) | | met |
+| trip centre against the loop-nulled point, 8 samples | no limit yet | -4.61 to 1.79 mV | -6.04 mV (ff_hot) | | printed |
 | offset left at the slicer, 8 samples | within 4 mV | -0.81 to 2.37 mV | 3.27 mV (ff_hot, 78 dBohm, 30 uA) | | met |
 | offset integrator, 8 samples | 0.3 to 1.5 V | 0.61 to 1.36 V | 0.55 to 1.42 V | | met |
 | vref | 1.0 to 1.25 V | 1.12 V | 1.09 (ss_hot) to 1.13 V (ff_cold) | | met |
@@ -110,41 +111,60 @@ Run S3 is `make check` on 2026-12-23 on 8 cores: `signoff run signoff/botar.toml
 | drc, lvs, pex of the tia leaf | zero errors, match | | | | met |
 | model bandwidth at 78 dBohm | at least 70 MHz | 144 MHz | 105 MHz (ff_hot) | | met, model |
 | model bandwidth against the transistors | within 10% | 0.35% | 3.9% (ff_cold) | | met, model |
-| model sensitivity at a bit error rate of 1e-9 (stretch) | under 1 uA pp | 0.53 uA | 0.56 uA (ff_hot) | | met, model |
+| model sensitivity at a bit error rate of 1e-9 (stretch) | under 1 uA pp | 4.06 uA | 8.14 uA (ff_hot) | | missed, stretch, model |
+| link errors at 1.2 times the model's noiseless onset, tt | 0 | 0 (onset 0.819 uA pp) | | | met, model against transistors |
+| link errors at 0.8 times the model's noiseless onset, tt | at least 1 | 44 | | | met, model against transistors |
+| bits checked in each threshold run | at least 127 | 127 | | | met |
 | routing and antenna violations of the logic | 0 | 0 and 0 | | | met, routed |
 | worst setup and hold slack, slow corner | at least 0 | 3.91 and 0.156 ns | | | met, routed |
 | worst setup and hold slack, fast corner | at least 0 | 4.70 and 0.113 ns | | | met, routed |
 
-In the link bench the logic reset is released at 0.1 us and the light starts at 3 us, after the 64-clock acquisition. At tt the eye at the sampling point is 8.5 ns wide out of 10 ns at 5 uA and 5.5 ns at 450 uA (S3).
+The noise row is the circuit's own noise, as the specification defines it. The shot noise of the 30 uA ambient, through the same transimpedance from 1 kHz to 100 MHz, is 28.0 to 30.9 nA over the corners (model run M2), and adds to it in power.
+
+The sensitivity counts every term that a bit must clear, each measured on the transistors at that corner by the model bench (S4, equal to M2):
+
+| corner | hysteresis H | worst trip centre | Zt | threshold | noise at the decision, circuit and shot | noise term | residual r | closure c | sensitivity |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.52 mV | -4.61 mV | 7.93 kohm | 1.48 uA | 82.0 and 38.7 nA | 1.09 uA | 16.3% | 4.2% | 4.06 uA pp |
+| ss_hot | 2.97 mV | -5.22 mV | 9.57 kohm | 1.40 uA | 75.5 and 34.7 nA | 1.00 uA | 23.9% | 5.3% | 5.11 uA pp |
+| ss_cold | 1.74 mV | -4.09 mV | 9.50 kohm | 1.04 uA | 69.7 and 41.1 nA | 0.97 uA | 20.2% | 6.6% | 3.80 uA pp |
+| ff_hot | 4.55 mV | -6.04 mV | 6.55 kohm | 2.54 uA | 106 and 33.8 nA | 1.34 uA | 22.4% | 7.5% | 8.14 uA pp |
+| ff_cold | 2.61 mV | -4.33 mV | 6.45 kohm | 1.75 uA | 92.2 and 38.2 nA | 1.20 uA | 12.9% | 9.9% | 4.58 uA pp |
+
+The stretch goal of 1 uA pp is missed at every corner. The threshold, the noise beyond 100 MHz and the residual of the light's average each take about a third, and the failure note "Sensitivity against its threshold" gives the budget that the threshold circuit must meet. With its noise at zero and the nominal terms, the model predicts the noiseless onset at tt and 30 uA as 0.819 uA pp (threshold bench, S4), and the search of run T1 puts the first error-free amplitude between 0.835 and 0.872 uA pp at 30 uA and between 0.911 and 0.951 uA pp in the dark (Noiseless error onset of the link, under doc/).
+
+In the link bench the logic reset is released at 0.1 us and the light starts at 3 us, after the 64-clock acquisition. At tt the eye at the sampling point is 8.5 ns wide out of 10 ns at 5 uA and 5.5 ns at 450 uA (S4).
 
 The corner crossings (slow and cold at both supplies, fast and hot at the low supply, passives against transistors) are recorded in Corner crossings, under doc/; every binding row holds there.
 
 ### CPU time
 
-S3 took 77 minutes on 8 cores, 48 of them for the receiver's rows and 24 for its faults. The figures below are the durations of each bench's runs in S3, one thread a run with all 8 cores busy, so they bound its CPU time from above. Every bench took about three times as long as in S2 (14.7 minutes, 106 CPU minutes) with the same decks; the cause was not looked into.
+S4 took 36 minutes on 8 cores from the clone to the last verdict: 21 minutes for the receiver's rows, 11 for its faults, and the rest for the tests, the layout, the flow and the tia leaf. The figures below are the durations of each bench's runs in S4, one thread a run with all 8 cores busy, so they bound its CPU time from above (128 CPU minutes in all).
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| wake | 28 | 118.9 | 277 s |
-| link | 10 | 100.7 | 699 s |
-| model | 5 | 41.2 | 609 s |
-| window_delay | 13 | 25.1 | 131 s |
-| loop | 40 | 21.8 | 49 s |
-| psrr | 90 | 16.1 | 30 s |
-| offset | 96 | 15.7 | 22 s |
-| kick | 5 | 12.8 | 162 s |
-| pd | 1 | 8.3 | 498 s |
-| hysteresis | 5 | 5.8 | 75 s |
-| ac | 40 | 5.6 | 13 s |
-| window | 13 | 4.4 | 26 s |
-| flow | 1 | 2.7 | 165 s |
-| noise | 5 | 1.2 | 18 s |
-| bias | 5 | 0.7 | 10 s |
-| logic | 1 | 0.1 | 7 s |
+| link | 10 | 29.9 | 213 s |
+| wake | 28 | 28.1 | 85 s |
+| model | 5 | 20.7 | 275 s |
+| offset | 96 | 6.5 | 10 s |
+| loop | 40 | 6.5 | 16 s |
+| psrr | 90 | 5.5 | 7 s |
+| threshold | 1 | 5.2 | 314 s |
+| kick | 5 | 5.2 | 65 s |
+| window_delay | 13 | 5.0 | 25 s |
+| trip | 24 | 4.6 | 14 s |
+| pd | 1 | 3.0 | 182 s |
+| ac | 40 | 2.5 | 5 s |
+| hysteresis | 5 | 2.3 | 31 s |
+| flow | 1 | 1.5 | 93 s |
+| window | 13 | 1.2 | 6 s |
+| noise | 5 | 0.4 | 6 s |
+| bias | 5 | 0.2 | 3 s |
+| logic | 1 | 0.0 | 3 s |
 
-The faults rerun their rows at every corner, two runs at a time (24 minutes for the receiver, most of it the model bench under the bias fault, 6 s for the tia leaf), and drc, lvs and pex of the leaf take about 20 s.
+The faults rerun their rows at every corner on two cores each (632 s for the receiver, most of it the model bench at five corners under the bias fault, 5 s for the tia leaf), and drc, lvs and pex of the leaf take about 13 s. Against S3 the wake runs end at 8 us in place of 12 us, the window-delay ramp at its last peak with its bit runs on a 20 ps step, and the model bench fits the 78 dBohm step alone and traces the sink's range in slow mode only, while the trip and threshold benches and the model's decision terms are new. One run of the hysteresis bench at tt took 18 s alone and 19 to 21 s with eight copies running at once on this machine, against 70 s in S3, so S3's durations are not this machine's own under full load; their cause was not found.
 
-Rows not yet met, and parts not yet built, would be listed in signoff/pending, which CI prints; none are left. The gain step error is a stretch row: the resistor corners alone move the untrimmed transimpedance by about 1.2 dB, so it misses at every corner but tt.
+Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints: the two stretch rows (sensitivity and gain step error), the trip centre's limit, and the findings of the last review that later work answers.
 
 ## Sign-off
 
@@ -155,4 +175,4 @@ The project is judged by `signoff`, the sign-off command installed on the build 
     make link        # the whole receiver on PRBS7 at the typical corner
     make check       # the tests and the whole sign-off run
 
-`make ac CORNER=ss_cold` and the like run one bench at one corner, `make layout` draws the tia leaf, `make crossings` runs the corner crossings, the logic benches run with `make logic`, and `make logic-gates` reruns the flow. ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, netgen, KLayout, Python 3 with NumPy, SciPy and Matplotlib and the SKY130 kit under PDK_ROOT are needed; .ci/run installs the Debian and Python packages and calls `make check`.
+`make ac CORNER=ss_cold` and the like run one bench at one corner, `make threshold-search RUN=...` searches the link's noiseless error onset at tt, `make layout` draws the tia leaf, `make crossings` runs the corner crossings, the logic benches run with `make logic`, and `make logic-gates` reruns the flow. ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, netgen, KLayout, Python 3 with NumPy, SciPy and Matplotlib and the SKY130 kit under PDK_ROOT are needed; .ci/run installs the Debian and Python packages and calls `make check`.
