@@ -20,7 +20,6 @@ from scipy.constants import elementary_charge
 from scipy.integrate import trapezoid
 
 MIDBAND_HZ = 10e6
-LINK_SEQUENCE_BITS = 127
 SAMPLES_PER_BIT = 40
 
 

@@ -159,7 +159,7 @@ def run_folder(spec_dir, bench, name):
 
 
 def read_trace(path, columns=2):
-    """time and value columns of wrdata output."""
+    """The first two columns of wrdata output, time or frequency and value."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} not found")
@@ -168,7 +168,7 @@ def read_trace(path, columns=2):
     except ValueError as error:
         raise DatasheetError(f"{path}: {error}")
     if data.shape[1] != columns or data.shape[0] < 10:
-        raise DatasheetError(f"{path}: expected {columns} columns of a transient, got shape {data.shape}")
+        raise DatasheetError(f"{path}: expected {columns} columns and 10 rows or more, got shape {data.shape}")
     return data[:, 0], data[:, 1]
 
 
@@ -197,17 +197,9 @@ def fold(time, value, start_s, stop_s, period_s=2 * BIT_S):
 
 def read_ripple(path):
     """Frequency and supply rejection in dB from the psrr bench's differential ripple per volt of supply ripple."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} not found")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise DatasheetError(f"{path}: {error}")
-    if data.shape[1] != 2 or data.shape[0] < 10:
-        raise DatasheetError(f"{path}: expected 2 columns of an ac sweep, got shape {data.shape}")
-    frequency, ripple = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data)) or np.any(ripple <= 0) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+    frequency, ripple = read_trace(path)
+    if not np.all(np.isfinite(frequency) & np.isfinite(ripple)) or np.any(ripple <= 0) or \
+            np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise DatasheetError(f"{path}: frequencies must rise from above 0 and the ripple must be positive")
     return frequency, -20 * np.log10(ripple)
 
