@@ -225,7 +225,7 @@ Eye of outp - outn at tt on PRBS7 at 100 Mb/s, 5 uA peak-to-peak over 30 uA ambi
 Behavioural model
 -----------------
 
-The model (model/) is a set of Python modules, one a quantity, whose parameters the model bench fits at each corner to short block runs of the same netlist. These are the open-loop TIA with its feedback ports driven and held, the device noise grouped into the input pair, Rf, Ri, the sink and the pedestal, the common-mode ripple, and the offset loop. The closed loop is Zt = (A Rs - Ro) P / (1 + A B + s Ro Cin P), with the two-pole open-loop gain A, the input pole P = 1 / (1 + s Rf Cin), the feedback factor B with its own pole, the output resistance Ro and the photocurrent's transresistance Rs. Its bandwidth at 78 dBohm is within 4% of the transistors at every corner in S4. The terms of the slicer's decision come from three more decks: the trip bench's deck over the nominal run and 8 mismatch samples, a burst of the link's light, and the noise at the slicer. Its sensitivity, ambient and supply-ripple sweeps are recorded in Model sweeps, under doc/.
+The model (model/) is a set of Python modules, one a quantity, whose parameters the model bench fits at each corner to short block runs of the same netlist. These are the open-loop TIA with its feedback ports driven and held, the device noise grouped into the input pair, Rf, Ri, the sink and the pedestal, the common-mode ripple, and the offset loop. The closed loop is Zt = (A Rs - Ro) P / (1 + A B + s Ro Cin P), with the two-pole open-loop gain A, the input pole P = 1 / (1 + s Rf Cin), the feedback factor B with its own pole, the output resistance Ro and the photocurrent's transresistance Rs. Its bandwidth at 78 dBohm is within 4% of the transistors at every corner in S4. The terms of the slicer's decision come from three more decks: the trip bench's deck over 8 mismatch samples, a burst of the link's light, and the noise at the slicer. Its sensitivity, ambient and supply-ripple sweeps are recorded in Model sweeps, under doc/.
 
 Layout
 ------

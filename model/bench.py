@@ -7,7 +7,7 @@ folder made by `signoff sim ... model` and run `python3 -m model.bench`.
 
 The rows hold the 78 dBohm step only, so that is the step fitted by default; BOTAR_MODEL_STEPS
 names others for the sweeps (make model-run fits all four). The decision's trip centre is taken
-over the nominal run and eight mismatch samples, drawn with the kit's mismatch switch and the
+over eight mismatch samples, drawn with the kit's mismatch switch and the
 seeds 1 to 8, so the sensitivity holds the worst of them.
 """
 
@@ -35,7 +35,7 @@ DECKS = ROOT / "model/decks"
 TRIP_DECK = ROOT / "benches/trip.sp"
 SEEDS = tuple(range(1, 9))
 BURST_START = 0.2e-6
-BURST_GUESS = 0.12
+BURST_GUESS = 0.18
 BURST_RERUN = 0.2
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -407,12 +407,11 @@ def trip(run_dir, header, netlist, seed=None):
 
 
 def trips(run_dir, header, netlist, seeds=SEEDS):
-    """The nominal trip and one for each seed; the seeds must differ, or mismatch did not act."""
-    nominal = trip(run_dir, header, netlist)
+    """The trip of each seed; the seeds must differ, or mismatch did not act."""
     samples = [trip(run_dir, header, netlist, seed) for seed in seeds]
     if len(samples) > 1 and len(set(samples)) == 1:
         raise BenchError(f"all {len(samples)} mismatch samples of the trip gave {samples[0]}, so mismatch did not act")
-    return nominal, samples
+    return samples
 
 
 def burst_residual(run_dir, header, netlist, amplitude):
@@ -489,11 +488,11 @@ def main():
                                 "psrr_freq_hz": ripple_freq.tolist(),
                                 "psrr_db": ripple_db.tolist()}
 
-    nominal, samples = trips(run_dir, header, netlist)
+    samples = trips(run_dir, header, netlist)
     terms, amplitude = decision_terms(run_dir, header, netlist, freq, response,
                                       *decision.worst_threshold(samples))
     parameters["decision"] = dict(dataclasses.asdict(terms), residual_amplitude_a=amplitude,
-                                  nominal_trip=list(nominal), sample_trips=[list(pair) for pair in samples])
+                                  sample_trips=[list(pair) for pair in samples])
 
     path = run_dir / "params.json"
     path.write_text(json.dumps(parameters, indent=1))

@@ -35,7 +35,7 @@ The gain_ctrl logic goes through the stock OpenROAD flow on sky130_fd_sc_hd (flo
 
 The behavioural model in model/ reads like its equations, one module a quantity: the closed loop of the TIA (transimpedance.py), input-referred noise (noise.py), supply coupling (supply.py), the offset loop's settling (offset.py), the terms of the slicer's decision (decision.py) and the sensitivity that follows from them (sensitivity.py). The model bench (`python3 -m model.bench`, a command bench of signoff/botar.toml) fits its parameters at each corner to short block runs of the same netlist in model/decks/, and holds its bandwidth at 78 dBohm against the transistors' closed loop on that netlist. In CI it fits the 78 dBohm step, which its rows hold, and `make model-run` fits all four.
 
-The sensitivity is [(H + 2 |V_trip|) / Zt + 2 Q sqrt(i_n^2 + i_s^2)] / (1 - 2 |r| - c) at a bit error rate of 1e-9 (Q = 5.998). A bit must clear half the slicer's hysteresis H and its trip centre V_trip on outp minus outn, both from the trip bench's deck (benches/trip.sp) over the nominal run and 8 mismatch samples, of which the worst is taken. i_n is the circuit's noise at the output of the slicer's second stage, where the hysteresis acts, integrated to 10 GHz, i_s the shot noise of the 30 uA ambient through the same response, r the residual of the light's average at the link's first counted bit, from a burst of the link's PRBS7 at the figure's own amplitude, and c the share of the eye that the closed loop's response closes on PRBS7. The threshold bench (`python3 -m model.threshold`) sets the noise to zero, predicts the amplitude at which the noiseless link starts to make errors at tt and runs the link bench's deck at 0.8 and 1.2 times it; `make threshold-search RUN=...` finds the first error-free amplitude by bisection, recorded in Noiseless error onset of the link, under doc/, from run T1.
+The sensitivity is [(H + 2 |V_trip|) / Zt + 2 Q sqrt(i_n^2 + i_s^2)] / (1 - 2 |r| - c) at a bit error rate of 1e-9 (Q = 5.998). A bit must clear half the slicer's hysteresis H and its trip centre V_trip on outp minus outn, both from the trip bench's deck (benches/trip.sp) over 8 mismatch samples, of which the worst is taken. i_n is the circuit's noise at the output of the slicer's second stage, where the hysteresis acts, integrated to 10 GHz, i_s the shot noise of the 30 uA ambient through the same response, r the residual of the light's average at the link's first counted bit, from a burst of the link's PRBS7 at the figure's own amplitude, and c the share of the eye that the closed loop's response closes on PRBS7. The threshold bench (`python3 -m model.threshold`) sets the noise to zero, predicts the amplitude at which the noiseless link starts to make errors at tt and runs the link bench's deck at 0.8 and 1.2 times it; `make threshold-search RUN=...` finds the first error-free amplitude by bisection, recorded in Noiseless error onset of the link, under doc/, from run T1.
 
 The sweeps are make targets (`make model-run CORNER=tt`, then `make model-sweeps RUN=...`), recorded in Model sweeps, under doc/, from run M2: `signoff sim` of the model bench alone at the five corners with `--samples 0 --out build/model` and all four steps on 2026-12-23.
 
