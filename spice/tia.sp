@@ -6,7 +6,7 @@ xinn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58
 xm0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmpd ib pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xmpbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmpbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 * the pmos source gates must ride on vdd up to 100 MHz, since their mismatch turns any lag into a differential error
 xcpb vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpbu pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,16 +26,20 @@ xm2 d1p inn t1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=14.5 
 xm5 t1 ib vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
 * the pmos sources give a little more than the pair takes, and the surplus leaves through cm1,
 * so the output common mode of stage 1 is referred to vss and supply ripple stays off the stage-2 tails
-xm3b d1n pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=20 ad=34.8 as=36.54 pd=245.8 ps=258.1
-xm4b d1p pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=20 ad=34.8 as=36.54 pd=245.8 ps=258.1
+* They run at half the current density of the first cut, so they stay well out of triode at ss_hot:
+* near triode their ripple current through gds depends on the drain voltage, and the offset that the
+* loop leaves across d1p and d1n made it differential.
+xm3b d1n pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=40 ad=69.6 as=71.34 pd=491.6 ps=503.9
+xm4b d1p pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=40 ad=69.6 as=71.34 pd=491.6 ps=503.9
 * 560 ohm each, the impedance of the diode loads of the first cut, so stage 1 keeps its gain
 xrl1 d1n cm1 vss sky130_fd_pr__res_high_po w=5.73 l=8.6
 xrl2 d1p cm1 vss sky130_fd_pr__res_high_po w=5.73 l=8.6
 * switches under the follower and its gate diode, because stage 1 sits at vdd in power-down
 xmcf cm1 vgf cf vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 xmcs cf pdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* follower gate: an nmos diode under a pmos diode at 10 uA puts cm1 near 1.3 V
-xmgi vga pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* follower gate: an nmos diode under a pmos diode at 0.8 uA puts cm1 near 1.24 V, which leaves the
+* pmos sources 0.4 V at ss_hot
+xmgi vga pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmgp vga vgf vgf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgn vgf vgf gs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgs gs pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
