@@ -4,13 +4,13 @@ set folder build/layout
 # device sizes, as in the schematic
 array set pair {model nfet_01v8_lvt w 10 l 0.15 nf 2 order {d a b b a a b b a d} pitch 2.0}
 array set tail {model nfet_01v8 w 10 l 0.5 nf 6}
-array set bleed {model pfet_01v8_lvt w 12 l 0.5 nf 20}
+array set bleed {model pfet_01v8_lvt w 24 l 0.5 nf 20}
 array set second {model nfet_01v8_lvt w 5 l 0.15 nf 8}
 array set sink {model nfet_01v8 w 5 l 0.5 nf 3}
 array set load {model pfet_01v8 w 10 l 0.35 nf 12}
 array set replica {model pfet_01v8 w 10 l 0.35 nf 2}
 array set bypass {model pfet_01v8 w 20 l 20 nf 1}
-array set bias {model pfet_01v8_lvt w 12 l 0.5 nf 1}
+array set bias {model pfet_01v8_lvt w 12 l 0.5 nf 2}
 array set follower {model pfet_01v8_lvt w 10 l 0.35 nf 4}
 array set follower_switch {model nfet_01v8 w 5 l 0.15 nf 2}
 array set degen {w 5.73 l 4}
@@ -30,7 +30,7 @@ set small {
     xmpo1 nfet_01v8 0.5 0.15  xmpo2 nfet_01v8 0.5 0.15
     xmpu1 pfet_01v8 0.5 0.15  xmpu2 pfet_01v8 0.5 0.15
     xmrn nfet_01v8 4 0.5  xmpbv pfet_01v8 1 0.15
-    xmgi pfet_01v8_lvt 3 0.5  xmgp pfet_01v8_lvt 1 0.35  xmgu pfet_01v8 0.5 0.15
+    xmgi pfet_01v8_lvt 0.5 0.5  xmgp pfet_01v8_lvt 1 0.35  xmgu pfet_01v8 0.5 0.15
     xmgn nfet_01v8 2 1  xmgs nfet_01v8 1 0.15
 }
 
@@ -332,17 +332,18 @@ proc second_stage {y s} {
 # first-stage sources, second-stage loads, bias diodes and pull-ups, in one well
 proc loads {y} {
     global bleed load replica bias small
+    # the first-stage sources hang below the row, their gate contacts level with the rest
     foreach s {-1 1} half {p n} m {0 1} {
         mos xm10$half $load(model) $load(w) $load(l) $load(nf) [expr {$s * 27.2}] $y $m
-        mos xm3$half $bleed(model) $bleed(w) $bleed(l) $bleed(nf) [expr {$s * 12.4}] $y $m
+        mos xm3$half $bleed(model) $bleed(w) $bleed(l) $bleed(nf) [expr {$s * 12.4}] [expr {$y - 6.0}] $m
     }
     foreach {name model w l} $small { dict set sizes $name [list $model $w $l] }
-    foreach {name x m} {xmpu2 -21.8 0 xmpu1 21.8 1 xmpbu -2.8 0 xmpbv 3.0 1} {
+    foreach {name x m} {xmpu2 -21.8 0 xmpu1 21.8 1 xmpbu -3.1 0 xmpbv 3.1 1} {
         lassign [dict get $sizes $name] model w l
         mos $name $model $w $l 1 $x $y $m
     }
-    mos xmpbd $bias(model) $bias(w) $bias(l) $bias(nf) -0.9 $y
-    mos xmrp $replica(model) $replica(w) $replica(l) $replica(nf) 1.3 $y
+    mos xmpbd $bias(model) $bias(w) $bias(l) $bias(nf) -1.05 $y
+    mos xmrp $replica(model) $replica(w) $replica(l) $replica(nf) 1.38 $y
 
     set up [expr {$y + 2.5}]
     set down [expr {$y - 3.0}]
@@ -382,7 +383,14 @@ proc loads {y} {
     foreach name {xmpu2 xmpbu xmpbv xmpu1} { gate $name top $at(pdb) }
     hwire m2 $at(pdb) [lindex [prop xmpu2 top] 0] 26.5
     hwire m2 $at(vcmfb) -31.0 31.0
-    ring n -32.2 [expr {$y - 8.0}] 32.2 [expr {$y + 11.5}]
+    ring n -32.2 [expr {$y - 20.0}] 32.2 [expr {$y + 11.5}]
+
+    # The source fingers reach too far from the ring for the latch-up rule, so a tap line on local
+    # interconnect crosses the well just above them.
+    set yt [expr {$y + 7.0}]
+    rect li -32.2 [expr {$yt - 0.085}] 32.2 [expr {$yt + 0.085}]
+    rect nsd -32.2 [expr {$yt - 0.085}] 32.2 [expr {$yt + 0.085}]
+    rect nsc -31.9 [expr {$yt - 0.085}] 31.9 [expr {$yt + 0.085}]
     return [array get at]
 }
 
@@ -631,7 +639,7 @@ load $top
 box values 0 0 0 0
 
 set ypair 0.0
-set yload 18.0
+set yload 30.0
 set ytail -16.5
 
 input_pair $ypair
@@ -655,7 +663,7 @@ foreach s {-1 1} {
 
 # load degeneration, its replica string and the first-stage common-mode resistors, one row
 # above the loads; the common-mode pair sits on the axis with its lower heads level with the rest
-set yrow 35.1
+set yrow 47.1
 set pitch 7.03
 set up [expr {$yrow + 3.5}]
 set dn [expr {$yrow - 3.5}]
@@ -677,7 +685,7 @@ foreach {a b y} [list 1 2 $up 2 3 $dn 3 4 $up 4 5 $dn 5 6 $up] {
 
 # vdd from the load well to the resistor heads and on to the capacitor wells
 set ywell [expr {$yload + 11.5}]
-set ycap_ring 41.0
+set ycap_ring 53.0
 foreach s {-1 1} name {xrd1 xrd2} {
     set x [expr {$s * 28.12}]
     stack $x $ywell
@@ -705,7 +713,7 @@ hwire m2 $track(sr0) 0.2 $x
 riser 0.2 [expr {$yload - 1.0}] $track(sr0)
 
 # first-stage outputs to the common-mode resistors and the compensation capacitor
-set ycc 49.7
+set ycc 61.7
 set yhead [lindex [head xrl1 1] 1]
 foreach name {xrl1 xrl2} s {-1 1} {
     set xr [expr {$s * 13.3}]
@@ -726,11 +734,11 @@ via3 13.3 $ycc
 hwire m4 $ycc 13.3 4.3 1.0
 
 # bypass capacitors of the load gates (left) and the first-stage source gates (right)
-set ybypass 52.0
+set ybypass 64.0
 mos xcbp $bypass(model) $bypass(w) $bypass(l) $bypass(nf) -26.25 $ybypass
 mos xcpb $bypass(model) $bypass(w) $bypass(l) $bypass(nf) 26.25 $ybypass 1
 foreach name {xcbp xcpb} s {-1 1} {
-    ring n [expr {$s * 38.0}] $ycap_ring [expr {$s * 14.5}] 63.0
+    ring n [expr {$s * 38.0}] $ycap_ring [expr {$s * 14.5}] 75.0
     foreach column [concat [prop $name drains] [prop $name sources]] {
         set edge [expr {abs($column) > 26.25 ? $s * 38.0 : $s * 14.5}]
         via1 $column $ybypass
@@ -743,16 +751,16 @@ foreach name {xcbp xcpb} s {-1 1} {
 foreach x {-0.79 0.79} { riser $x [expr {$ypair - 3.5}] [expr {$ytail + 2.5}] }
 riser -3.5 $ytail [expr {$yload + 2.5}]
 via2 -3.5 $track(pb)
-vwire m3 -3.5 [expr {$yload + 2.5}] 39.6 0.4
-via2 -3.5 39.6
-hwire m2 39.6 -3.5 17.0
-via2 17.0 39.6
+vwire m3 -3.5 [expr {$yload + 2.5}] 51.6 0.4
+via2 -3.5 51.6
+hwire m2 51.6 -3.5 17.0
+via2 17.0 51.6
 riser 3.5 $ytail [expr {$yload + 2.5}]
 via2 3.5 $track(vbp)
-vwire m3 3.5 [expr {$yload + 2.5}] 40.3 0.4
-via2 3.5 40.3
-hwire m2 40.3 3.5 -17.0
-riser -17.0 40.3 [prop xcbp ybottom]
+vwire m3 3.5 [expr {$yload + 2.5}] 52.3 0.4
+via2 3.5 52.3
+hwire m2 52.3 3.5 -17.0
+riser -17.0 52.3 [prop xcbp ybottom]
 via1 -17.0 [prop xcbp ybottom]
 stack 17.0 [prop xcpb ybottom]
 
@@ -778,21 +786,21 @@ foreach s {-1 1} side {1 2} {
 }
 
 # follower, fed from the common-mode resistors, the bias line and the power-down line
-set yfollow 70.8
+set yfollow 82.8
 array set follow [follower $yfollow]
 vwire m3 6.8 $dn $follow(cm1) 0.4
 via2 6.8 $follow(cm1)
-vwire m3 17.0 39.6 $follow(pb) 0.4
+vwire m3 17.0 51.6 $follow(pb) 0.4
 via2 17.0 $follow(pb)
 vwire m3 26.5 -13.0 $follow(pdb) 0.4
 via2 26.5 $follow(pdb)
 
 # follower well joined to the bypass well below it
-rect m1 19.85 63.0 20.15 [expr {$yfollow - 6.8}]
-rect nwell 12.9 62.5 24.3 [expr {$yfollow - 6.3}]
+rect m1 19.85 75.0 20.15 [expr {$yfollow - 6.8}]
+rect nwell 12.9 74.5 24.3 [expr {$yfollow - 6.3}]
 
 # gate filter; its bottom plate also grounds the follower's nmos ring
-cap xcgf {*}$filter -25.0 73.6 1
+cap xcgf {*}$filter -25.0 85.6 1
 stack -12.0 $follow(vgf)
 via3 -12.0 $follow(vgf)
 rect m3 -12.3 [expr {$follow(vgf) - 0.3}] -11.7 [expr {$follow(vgf) + 0.3}]
@@ -910,15 +918,15 @@ foreach s {-1 1} {
         via2 $xs $y
     }
     rect m1 [expr {$s * 12.0}] [expr {$ypair - 3.25}] [expr {$s * 13.2}] [expr {$ypair - 2.75}]
-    stack [expr {$s * 8.0}] [expr {$yload - 8.0}]
-    riser [expr {$s * 8.0}] [expr {$yload - 3.0}] [expr {$yload - 8.0}]
+    stack [expr {$s * 8.0}] [expr {$yload - 20.0}]
+    riser [expr {$s * 8.0}] [expr {$yload - 3.0}] [expr {$yload - 20.0}]
 }
 via1 25.6 -24.0
 hwire m2 -24.0 25.6 33.8
 via2 33.8 -24.0
 set yvss [expr {$ytop_caps - 11.5}]
 vwire m3 35.5 $yvss [expr {$ypair - 3.0}] 1.0
-vwire m3 -35.5 $yvss 73.6 1.0
+vwire m3 -35.5 $yvss 85.6 1.0
 hwire m2 $yvss -0.2 35.5
 via2 35.5 $yvss
 via2 -0.2 $yvss
