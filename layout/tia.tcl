@@ -16,7 +16,7 @@ array set follower_switch {model nfet_01v8 w 5 l 0.15 nf 2}
 array set degen {w 5.73 l 4}
 array set common_load {w 5.73 l 8.6}
 array set source {w 2.85 l 8}
-set compensation {10 10}
+set compensation {4 12.5}
 set common {24 24}
 set filter {20 20}
 set dummy_cap {22.4 22.4}
@@ -713,7 +713,7 @@ hwire m2 $track(sr0) 0.2 $x
 riser 0.2 [expr {$yload - 1.0}] $track(sr0)
 
 # first-stage outputs to the common-mode resistors and the compensation capacitor
-set ycc 61.7
+set ycc 63.0
 set yhead [lindex [head xrl1 1] 1]
 foreach name {xrl1 xrl2} s {-1 1} {
     set xr [expr {$s * 13.3}]
@@ -722,16 +722,28 @@ foreach name {xrl1 xrl2} s {-1 1} {
     via2 $xr $yhead
     via1 [prop $name x] $dn
 }
-hwire m2 $dn [prop xrl1 x] 6.8
-via2 6.8 $dn
-cap xcc {*}$compensation -0.73 $ycc 1
+hwire m2 $dn [prop xrl1 x] 9.0
+via2 9.0 $dn
 vwire m3 -13.3 [expr {$ypair + 3.5}] $ycc 0.4
 foreach y [list [expr {$ypair + 3.5}] [expr {$yload + 2.5}]] { via2 -13.3 $y }
-hwire m3 $ycc -13.3 -6.0 1.0
-vwire m3 13.3 [expr {$ypair + 2.0}] $ycc 0.4
+vwire m3 13.3 [expr {$ypair + 2.0}] [expr {$ycc + 7.1}] 0.4
 foreach y [list [expr {$ypair + 2.0}] [expr {$yload + 2.5}]] { via2 13.3 $y }
-via3 13.3 $ycc
-hwire m4 $ycc 13.3 4.3 1.0
+
+# The compensation capacitor is split into mirrored halves with their plates crossed, so each
+# first-stage output carries one bottom plate and its capacitance to the substrate.
+set xcc 3.55
+cap xcc1 {*}$compensation -$xcc $ycc 1
+cap xcc2 {*}$compensation $xcc $ycc
+foreach s {-1 1} {
+    set x [expr {$s * 13.3}]
+    via3 $x $ycc
+    hwire m4 $ycc [expr {$s * ($xcc + [lindex $compensation 0] / 2.0 + 0.67)}] $x 1.0
+    set plate [expr {$s * ($xcc - 0.73)}]
+    set cross [expr {$ycc - $s * 7.1}]
+    vwire m4 $plate $ycc $cross 1.0
+    hwire m4 $cross $plate [expr {-$x}] 0.6
+    via3 [expr {-$x}] $cross
+}
 
 # bypass capacitors of the load gates (left) and the first-stage source gates (right)
 set ybypass 64.0
@@ -788,8 +800,8 @@ foreach s {-1 1} side {1 2} {
 # follower, fed from the common-mode resistors, the bias line and the power-down line
 set yfollow 82.8
 array set follow [follower $yfollow]
-vwire m3 6.8 $dn $follow(cm1) 0.4
-via2 6.8 $follow(cm1)
+vwire m3 9.0 $dn $follow(cm1) 0.4
+via2 9.0 $follow(cm1)
 vwire m3 17.0 51.6 $follow(pb) 0.4
 via2 17.0 $follow(pb)
 vwire m3 26.5 -13.0 $follow(pdb) 0.4

@@ -45,8 +45,10 @@ xmgn vgf vgf gs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xmgs gs pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcgf vgf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmgu vgf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* sets the dominant amplifier pole
-xcc d1p d1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* sets the dominant amplifier pole; two halves with their plates crossed, so that d1p and d1n
+* each carry one bottom plate
+xcc1 d1p d1n sky130_fd_pr__cap_mim_m3_1 w=4 l=12.5
+xcc2 d1n d1p sky130_fd_pr__cap_mim_m3_1 w=4 l=12.5
 
 * stage 2: split tails with rs2 set the transconductance so the gain follows ri;
 * lvt pair leaves the tails 0.2 V more at ss_cold
