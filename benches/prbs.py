@@ -1,4 +1,4 @@
-"""PRBS7 light pattern for the link bench, and the bit timing that its post script assumes."""
+"""PRBS7 light patterns for the link and ambient-step benches, and the bit timing that their post scripts assume."""
 
 import argparse
 import sys
@@ -9,6 +9,9 @@ PERIOD = 10e-9
 EDGE = 1e-9
 START = 3e-6
 BITS = 360
+AMBIENT_BITS = 600
+
+PATTERNS = {"link_pattern": BITS, "ambient_pattern": AMBIENT_BITS}
 
 
 def prbs7(count, seed=SEED):
@@ -44,17 +47,24 @@ def deck_text(bits, start=START, name="link_pattern"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--output", type=Path, default=Path(__file__).with_name("link_pattern.sp"))
-    parser.add_argument("--check", action="store_true", help="fail if the committed file differs")
+    parser.add_argument("--pattern", choices=PATTERNS, action="append",
+                        help="write or check this pattern alone (default: every pattern)")
+    parser.add_argument("--output", type=Path, help="file for a single --pattern (default: beside this script)")
+    parser.add_argument("--check", action="store_true", help="fail if a committed file differs")
     options = parser.parse_args(argv)
-    text = deck_text(prbs7(BITS))
-    if options.check:
-        if not options.output.exists() or options.output.read_text() != text:
-            print(f"{options.output} is not what the generator writes", file=sys.stderr)
-            return 1
-        return 0
-    options.output.write_text(text)
-    return 0
+    names = options.pattern or list(PATTERNS)
+    if options.output and len(names) != 1:
+        parser.error("--output needs exactly one --pattern")
+    failed = 0
+    for name in names:
+        output = options.output or Path(__file__).with_name(f"{name}.sp")
+        text = deck_text(prbs7(PATTERNS[name]), name=name)
+        if not options.check:
+            output.write_text(text)
+        elif not output.exists() or output.read_text() != text:
+            print(f"{output} is not what the generator writes", file=sys.stderr)
+            failed = 1
+    return failed
 
 
 if __name__ == "__main__":
