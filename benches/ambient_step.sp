@@ -3,7 +3,8 @@
 .include fixtures.sp
 .include ambient_pattern.sp
 .param ambient=30u amplitude=5u
-* the post script takes the step at 5.5 us, 0.5 us into the link bench's counted bits
+* The post script takes the step at 5.5 us, 0.5 us into the link bench's counted bits. The run ends
+* when a recovery of 5 us can still be shown by 127 error-free bits.
 .param step=5.5u rise=50n
 * tiny currents in the offset loop stall the step control at the default current tolerance
 .options abstol=1e-10
@@ -26,7 +27,7 @@ xload data 0 0 vdd vdd dq sky130_fd_sc_hd__buf_1
 
 .control
 save v(data) v(gain1) v(gain0) v(amb)
-tran 0.5n 9u
+tran 0.5n 11.9u
 wrdata ambient_step.dat v(data) v(gain1) v(gain0)
 wrdata ambient.dat v(amb)
 .endc

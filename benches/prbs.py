@@ -9,7 +9,7 @@ PERIOD = 10e-9
 EDGE = 1e-9
 START = 3e-6
 BITS = 360
-AMBIENT_BITS = 600
+AMBIENT_BITS = 890
 
 PATTERNS = {"link_pattern": BITS, "ambient_pattern": AMBIENT_BITS}
 

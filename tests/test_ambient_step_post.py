@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import tempfile
 import unittest
@@ -15,7 +16,7 @@ STEP_BIT = 250
 DELAY = 6e-9
 
 
-def waveform(flips=(), changes=(), end=9e-6):
+def waveform(flips=(), changes=(), end=11.9e-6):
     """Sliced data of the pattern with the given bits inverted, in wrdata's layout."""
     time = np.arange(0, end, 0.2e-9)
     bits = np.array(prbs7(AMBIENT_BITS))
@@ -30,7 +31,7 @@ def waveform(flips=(), changes=(), end=9e-6):
     return np.column_stack([time, VDD * level, time, gain1, time, gain0])
 
 
-def ambient(step=ambient_step_post.STEP, end=9e-6):
+def ambient(step=ambient_step_post.STEP, end=11.9e-6):
     time = np.arange(0, end, 1e-9)
     return np.column_stack([time, np.clip((time - step) / ambient_step_post.RISE, 0, 1)])
 
@@ -50,7 +51,7 @@ class AmbientStepPost(unittest.TestCase):
         self.assertEqual(figures["errors_before"], 0)
         self.assertEqual(figures["bits_before"], 50)
         self.assertEqual(figures["clean_bits"], figures["bits_after"])
-        self.assertEqual(figures["bits_after"], 349)
+        self.assertEqual(figures["bits_after"], 639)
         self.assertEqual(figures["lowest_gain_db"], 78)
         self.assertAlmostEqual(figures["phase_ns"], 11, delta=1.5)
 
@@ -83,11 +84,19 @@ class AmbientStepPost(unittest.TestCase):
         self.assertEqual(figures["bits_lost"], 0)
 
     def test_errors_to_the_end_give_no_recovery(self):
-        figures = self.measure(waveform(flips=range(STEP_BIT + 300, STEP_BIT + 330)))
+        figures = self.measure(waveform(flips=range(STEP_BIT + 500, STEP_BIT + 530)))
         self.assertLess(figures["clean_bits"], ambient_step_post.RECOVERED)
         self.assertTrue(math.isnan(figures["recovery_us"]))
         record = self.measure(waveform(flips=[STEP_BIT + 4], end=6.5e-6))
         self.assertTrue(math.isnan(record["recovery_us"]))
+
+    def test_run_shows_a_recovery_at_the_limit(self):
+        deck = (Path(__file__).resolve().parents[1] / "benches" / "ambient_step.sp").read_text()
+        end = float(re.search(r"(?m)^tran \S+ ([\d.]+)u$", deck)[1]) * 1e-6
+        last = STEP_BIT + 498
+        figures = self.measure(waveform(flips=[last], end=end), light=ambient(end=end))
+        self.assertAlmostEqual(figures["recovery_us"], 4.99, delta=0.02)
+        self.assertGreaterEqual(figures["clean_bits"], ambient_step_post.RECOVERED)
 
     def test_gain_steps_after_the_step(self):
         step = ambient_step_post.STEP
