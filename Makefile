@@ -8,9 +8,12 @@ BENCHES := ac noise psrr wake pd window link loop kick hysteresis trip offset wi
 include rtl/logic.mk
 include model/model.mk
 
+comma := ,
+space := $(empty) $(empty)
+
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check test pattern $(BENCHES) logic layout plot crossings datasheet threshold-search
+.PHONY: all check test pattern $(BENCHES) logic layout plot crossings datasheet threshold-search psrr-stat
 
 all: logic-vvp
 
@@ -44,6 +47,17 @@ CROSSING_BENCHES := ac loop noise psrr kick hysteresis window window_delay bias
 crossings: logic-vvp layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(SIGNOFF) sim benches/crossings.toml offset psrr --corner $(CROSSINGS) --out build/crossings-samples
+
+# supply rejection over 40 mismatch samples at its two worst corners with 30 uA, outside CI; results in the README,
+# for example make psrr-stat RUN=P1
+PSRR_STAT_CORNERS := ss_cold ss_hot
+PSRR_STAT_SAMPLES := 40
+
+psrr-stat: layout
+	$(SIGNOFF) sim $(CONFIG) psrr --corner $(subst $(space),$(comma),$(PSRR_STAT_CORNERS)) --samples $(PSRR_STAT_SAMPLES) \
+		--at ambient=30e-6 --out build/psrr-stat
+	python3 scripts/psrr_stat.py --run "$(RUN)" --spec build/psrr-stat/spec --samples $(PSRR_STAT_SAMPLES) \
+		$(foreach corner,$(PSRR_STAT_CORNERS),--corner $(corner))
 
 # noiseless error onset of the link at tt, 0 and 30 uA, outside CI; results in doc/threshold_search.rst
 threshold-search: logic-vvp layout

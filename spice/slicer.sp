@@ -8,8 +8,10 @@ xpdb_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * stage 1, sensed by the offset loop
 * the cascodes, gates on vdd, keep the swing that the later stages put on s1p and s1n off the tia outputs
-xin1_p cas1_n inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the tail saturated at 1.0 V input common mode
-xin1_n cas1_p inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The loop nulls this pair's offset at s1, so it stays across the tia outputs and turns supply ripple
+* into a differential error there; four times the first cut's area halves it.
+xin1_p cas1_n inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt keeps the tail saturated at 1.0 V input common mode
+xin1_n cas1_p inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xcas1_p s1n vdd cas1_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcas1_n s1p vdd cas1_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail1 tail1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
