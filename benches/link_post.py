@@ -42,19 +42,19 @@ def last_change(time, codes, start=START):
     return float(time[changed[-1]]) if changed.size else None
 
 
-def errors_at(time, data, vdd, bits, first, count, phase):
+def errors_at(time, data, vdd, bits, first, count, phase, start=START):
     """Errors and compared bits for bit indices first.. at one sampling phase after each bit's start."""
     index = np.arange(first, min(first + count, len(bits)))
-    when = START + index * PERIOD + phase
+    when = start + index * PERIOD + phase
     index = index[when <= time[-1]]
     when = when[: index.size]
     sampled = np.interp(when, time, data) > vdd / 2
     return int(np.sum(sampled != np.asarray(bits)[index].astype(bool))), int(index.size)
 
 
-def best_phase(time, data, vdd, bits, first, count):
+def best_phase(time, data, vdd, bits, first, count, start=START):
     phases = np.arange(0, LATENCY + PERIOD, PHASE_STEP)
-    errors = np.array([errors_at(time, data, vdd, bits, first, count, phase)[0] for phase in phases])
+    errors = np.array([errors_at(time, data, vdd, bits, first, count, phase, start)[0] for phase in phases])
     fewest = errors.min()
     runs, start = [], None
     for index, good in enumerate(np.append(errors == fewest, False)):
@@ -67,30 +67,31 @@ def best_phase(time, data, vdd, bits, first, count):
     return phases[first_index + length // 2], length * PHASE_STEP if fewest == 0 else 0.0
 
 
-def counted_bits(time, gain1, gain0, vdd):
+def counted_bits(time, gain1, gain0, vdd, start=START):
     """Index of the first counted bit, and the time of the last gain change after the light starts or None."""
-    change = last_change(time, gain_codes(time, gain1, gain0, vdd))
-    begin = max(START + FLOOR, (change or START) + FREEZE)
-    return math.ceil((begin - START) / PERIOD - 1e-9), change
+    change = last_change(time, gain_codes(time, gain1, gain0, vdd), start)
+    begin = max(start + FLOOR, (change or start) + FREEZE)
+    return math.ceil((begin - start) / PERIOD - 1e-9), change
 
 
-def measure(path, vdd):
+def measure(path, vdd, start=START, count=BITS):
+    """Figures of one record whose pattern of count bits starts at start."""
     time, data, gain1, gain0 = read(path)
-    bits = prbs7(BITS)
-    first, change = counted_bits(time, gain1, gain0, vdd)
-    phase, eye = best_phase(time, data, vdd, bits, first, COUNT)
-    errors, checked = errors_at(time, data, vdd, bits, first, COUNT, phase)
-    return {"bit_errors": errors, "bits_checked": checked, "agc_settle_us": ((change - START) * 1e6 if change else 0.0),
+    bits = prbs7(count)
+    first, change = counted_bits(time, gain1, gain0, vdd, start)
+    phase, eye = best_phase(time, data, vdd, bits, first, COUNT, start)
+    errors, checked = errors_at(time, data, vdd, bits, first, COUNT, phase, start)
+    return {"bit_errors": errors, "bits_checked": checked, "agc_settle_us": ((change - start) * 1e6 if change else 0.0),
             "eye_ns": eye * 1e9, "phase_ns": phase * 1e9}
 
 
-def main(argv=None):
+def main(argv=None, measure_record=measure, record="link.dat"):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[0]) if argv else folder / "link.dat"
+    path = Path(argv[0]) if argv else folder / record
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.8
     try:
-        figures = measure(path, vdd)
+        figures = measure_record(path, vdd)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

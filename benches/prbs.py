@@ -1,4 +1,4 @@
-"""PRBS7 light pattern for the link bench, and the bit timing that its post script assumes."""
+"""PRBS7 light patterns for the link and wake-into-light benches, and the bit timing that their post scripts assume."""
 
 import argparse
 import sys
@@ -9,6 +9,12 @@ PERIOD = 10e-9
 EDGE = 1e-9
 START = 3e-6
 BITS = 360
+
+# the wake-into-light bench releases power-down at 1 us and starts the light 0.5 us later
+WAKE_LIGHT_START = 1.5e-6
+WAKE_LIGHT_BITS = 500
+
+PATTERNS = {"link_pattern": (START, BITS), "wake_light_pattern": (WAKE_LIGHT_START, WAKE_LIGHT_BITS)}
 
 
 def prbs7(count, seed=SEED):
@@ -44,17 +50,26 @@ def deck_text(bits, start=START, name="link_pattern"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--output", type=Path, default=Path(__file__).with_name("link_pattern.sp"))
-    parser.add_argument("--check", action="store_true", help="fail if the committed file differs")
+    parser.add_argument("--pattern", choices=sorted(PATTERNS), action="append",
+                        help="one pattern deck, every one by default")
+    parser.add_argument("--output", type=Path, help="where a single --pattern goes")
+    parser.add_argument("--check", action="store_true", help="fail if a committed file differs")
     options = parser.parse_args(argv)
-    text = deck_text(prbs7(BITS))
-    if options.check:
-        if not options.output.exists() or options.output.read_text() != text:
-            print(f"{options.output} is not what the generator writes", file=sys.stderr)
-            return 1
-        return 0
-    options.output.write_text(text)
-    return 0
+    names = options.pattern or list(PATTERNS)
+    if options.output and len(names) != 1:
+        parser.error("--output needs exactly one --pattern")
+
+    status = 0
+    for name in names:
+        start, count = PATTERNS[name]
+        text = deck_text(prbs7(count), start, name)
+        output = options.output or Path(__file__).with_name(f"{name}.sp")
+        if not options.check:
+            output.write_text(text)
+        elif not output.exists() or output.read_text() != text:
+            print(f"{output} is not what the generator writes", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":
