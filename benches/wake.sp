@@ -23,7 +23,7 @@ xload data 0 0 vdd vdd dq sky130_fd_sc_hd__buf_1
 * the 64-clock acquisition ends by 3.8 us, by 4.7 us with rstn_late=1; the settled value is the mean
 * of the last 1 us of an 8 us run, as icarus allows one transient a run
 .control
-save v(outp) v(outn) v(data)
+save v(outp) v(outn) v(data) v(gain1) v(gain0)
 tran 5n 8u
 let vd = v(outp) - v(outn)
 meas tran vfinal avg vd from=7u to=8u
@@ -40,5 +40,11 @@ let count = length(high)
 let data_edges = mean(abs(high[1,count-1] - high[0,count-2])*late[1,count-1])*(count-1)
 let settled_error_mv = vecmax(err*late)*1e3
 print data_edges settled_error_mv
+
+* a high flag may step the gain down in the acquisition, so the dark must give no step at all
+let code = 2*(v(gain1) gt vsupply/2) + (v(gain0) gt vsupply/2)
+let awake = time ge 0.5u
+let gain_steps = mean((abs(code[1,count-1] - code[0,count-2]) gt 0)*awake[1,count-1])*(count-1)
+print gain_steps
 .endc
 .end

@@ -21,17 +21,24 @@ module gain_ctrl (
     // synchronised flags seen in a window carry exactly that window's events
     localparam int ClearCount = StepClocks - 2;
 
+    // a high flag can end the wake-up with a step down from this clock of it on. Before it, the
+    // ambient that the offset loop is still removing keeps outp - outn near the high threshold
+    // (to clock 26 at ss_cold with 30 uA and a 5 uA signal), and three steps after it must still
+    // end within 2 us of light that arrives at clock 8.
+    localparam int ArmClocks = 28;
+
     logic gclk;
     logic reset_async_n, reset_meta, reset_n;
     logic ready_meta, ready_sync;
     logic hi_flag, lo_flag;
     logic hi_meta, hi_sync, lo_meta, lo_sync;
 
-    // fast is high through reset, wake-up and every freeze, so it also holds
-    // the flag synchronisers clear
+    // hold clears the flag synchronisers through reset and every freeze, and
+    // through wake-up until the flags are armed
     logic       waking, waking_next;
     logic       fast_next;
     logic       flag_clear, flag_clear_next;
+    logic       hold;
     logic [5:0] count, count_next;
     logic [1:0] gain_next;
 
@@ -64,8 +71,8 @@ module gain_ctrl (
         else            lo_flag <= 1'b1;
 
     // flag synchronisers
-    always_ff @(posedge gclk or posedge fast)
-        if (fast) begin
+    always_ff @(posedge gclk or posedge hold)
+        if (hold) begin
             {hi_sync, hi_meta} <= 2'b00;
             {lo_sync, lo_meta} <= 2'b00;
         end else begin
@@ -83,12 +90,18 @@ module gain_ctrl (
 
         if (fast) begin
             if (waking && !ready_sync) begin
-                count_next = '0;
+                flag_clear_next = 1'b1;
+                count_next      = '0;
+            end else if (waking && hi_sync) begin
+                waking_next = 1'b0;
+                gain_next   = gain - 2'd1;
             end else if (count == (waking ? 6'(WakeClocks - 1) : 6'(StepClocks - 1))) begin
                 waking_next     = 1'b0;
                 fast_next       = 1'b0;
                 flag_clear_next = 1'b0;
                 count_next      = '0;
+            end else if (waking && count_next == 6'(ArmClocks)) begin
+                flag_clear_next = 1'b0;
             end
         end else begin
             flag_clear_next = (count_next == 6'(ClearCount));
@@ -103,12 +116,12 @@ module gain_ctrl (
                 if (!lo_sync && gain != GainMax)
                     gain_next = gain + 2'd1;
             end
+        end
 
-            if (gain_next != gain) begin
-                fast_next       = 1'b1;
-                flag_clear_next = 1'b1;
-                count_next      = '0;
-            end
+        if (gain_next != gain) begin
+            fast_next       = 1'b1;
+            flag_clear_next = 1'b1;
+            count_next      = '0;
         end
     end
 
@@ -117,6 +130,7 @@ module gain_ctrl (
             waking     <= 1'b1;
             fast       <= 1'b1;
             flag_clear <= 1'b1;
+            hold       <= 1'b1;
             count      <= '0;
             gain       <= GainMax;
             g          <= 4'b1000;
@@ -124,6 +138,7 @@ module gain_ctrl (
             waking     <= waking_next;
             fast       <= fast_next;
             flag_clear <= flag_clear_next;
+            hold       <= fast_next & flag_clear_next;
             count      <= count_next;
             gain       <= gain_next;
             g          <= 4'b0001 << gain_next;

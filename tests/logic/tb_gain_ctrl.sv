@@ -13,6 +13,7 @@ module gain_ctrl_model (
 
     localparam int WakeClocks = 64;
     localparam int StepClocks = 8;
+    localparam int ArmClocks  = 28;
 
     typedef enum {WAKE, FREEZE, RUN} phase_t;
 
@@ -72,9 +73,21 @@ module gain_ctrl_model (
 
         case (phase)
             WAKE:
-                if (!ready_seen)                 clocks = 0;
-                else if (clocks == WakeClocks - 1) open_window();
-                else                             clocks++;
+                if (!ready_seen) begin
+                    clocks      = 0;
+                    hold        = 1'b1;
+                    clear_flags = 1'b1;
+                end else if (hi_seen) begin
+                    step_to(gain - 1);
+                end else if (clocks == WakeClocks - 1) begin
+                    open_window();
+                end else begin
+                    clocks++;
+                    if (clocks == ArmClocks) begin
+                        hold        = 1'b0;
+                        clear_flags = 1'b0;
+                    end
+                end
             FREEZE:
                 if (clocks == StepClocks - 1) open_window();
                 else                          clocks++;
@@ -128,6 +141,7 @@ module tb_gain_ctrl;
     localparam int  PeriodPs   = 40000;
     localparam int  StepClocks = 8;
     localparam int  WakeClocks = 64;
+    localparam int  ArmClocks  = 28;
 
     logic       clk = 1'b0;
     logic       pd;
@@ -267,8 +281,11 @@ module tb_gain_ctrl;
                            where, gain, fast, g, expected_gain, expected_fast));
     endtask
 
-    // the gate netlist takes two unit delays to reset its outputs
-    always @(negedge clk) if (tracking) compare("mid-cycle");
+    // the gate netlist takes two unit delays to reset its outputs, so a reset
+    // that lands just ahead of mid-cycle is compared 5 ns after it instead
+    realtime reset_edge = -100.0;
+    always @(posedge pd or negedge rstn) reset_edge = $realtime;
+    always @(negedge clk) if (tracking && $realtime - reset_edge >= 5.0) compare("mid-cycle");
     always @(posedge pd)  if (tracking) #5 compare("pd asserted");
     always @(negedge rstn) if (tracking) #5 compare("rstn asserted");
 
@@ -342,6 +359,7 @@ module tb_gain_ctrl;
     longint  count;
     int      events;
     longint  settle_clocks;
+    int      steps_before;
 
     initial begin
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
@@ -372,7 +390,7 @@ module tb_gain_ctrl;
         expect_int("gain with no signal", gain, 3);
         expect_int("fast with no signal", fast, 0);
 
-        // flags that fire in wake-up are ignored, pd released in the high phase
+        // flags that fire in wake-up before the arm are ignored, pd released in the high phase
         power_down();
         clocks_then(5, 9000);
         pd = 1'b0;
@@ -382,12 +400,23 @@ module tb_gain_ctrl;
         fork
             wake_clocks(count);
             begin
-                clocks_then(10, 3100);
-                repeat (17) begin
+                clocks_then(6, 3100);
+                repeat (6) begin
                     stray_pulse(1'b1, 3000);
                     clocks_then(2, 11300);
                     stray_pulse(1'b0, 3000);
                     clocks_then(1, 4100);
+                end
+
+                // a high level across the arm sets no flag, a low flag after it gives no step
+                clocks_then(1, 8000);
+                stray_hi = 1'b1;
+                clocks_then(6, 8000);
+                stray_hi = 1'b0;
+                clocks_then(4, 3100);
+                repeat (6) begin
+                    stray_pulse(1'b0, 3000);
+                    clocks_then(2, 3100);
                 end
             end
         join
@@ -507,6 +536,56 @@ module tb_gain_ctrl;
         ready = 1'b1;
         wake_clocks(count);
         expect_int("wake clocks, pd released late in the low phase", count, WakeClocks + 4);
+
+        // a high flag after the arm ends the wake-up with a step down and a freeze
+        power_down();
+        clocks_then(5, 27000);
+        pd = 1'b0;
+        phase_low++;
+        clocks_then(3, 9000);
+        ready = 1'b1;
+        steps_before = steps_down;
+        clocks_then(ArmClocks + 2, 3100);
+        stray_pulse(1'b1, 3000);
+        settle(2'd2, 4, settle_clocks);
+        expect_int("clocks from a high flag after the arm to the step", settle_clocks, 3);
+        expect_int("steps down in wake-up", steps_down - steps_before, 1);
+        wake_clocks(count);
+        expect_int("freeze clocks after a step in wake-up", count, StepClocks);
+        settle(2'd3, 2 * StepClocks + 2, settle_clocks);
+        expect_int("gain back up after a step in wake-up", gain, 3);
+
+        // the same one clock earlier is still in the guard
+        power_down();
+        clocks_then(5, 27000);
+        pd = 1'b0;
+        phase_low++;
+        clocks_then(3, 9000);
+        ready = 1'b1;
+        clocks_then(ArmClocks + 1, 3100);
+        stray_pulse(1'b1, 3000);
+        wake_clocks(count);
+        expect_int("wake clocks, high flag one clock before the arm", count, WakeClocks + 2 - ArmClocks - 1);
+        expect_int("steps down, high flag one clock before the arm", steps_down - steps_before, 1);
+
+        // a burst that arrives in wake-up settles at 60 dBohm soon after the arm
+        power_down();
+        clocks_then(5, 27000);
+        pd = 1'b0;
+        phase_low++;
+        clocks_then(3, 9000);
+        ready = 1'b1;
+        clocks_then(8, 5000);
+        amplitude_ua = 450.0;
+        settle(2'd0, ArmClocks + 40, settle_clocks);
+        $display("settle_wake_to_60_clocks = %0d", settle_clocks);
+        expect_range("clocks from a burst in wake-up to 60 dBohm", settle_clocks,
+                     ArmClocks - 8 + 2 * (StepClocks + 2) + 3, ArmClocks - 8 + 2 * (StepClocks + 3) + 12);
+        expect_int("steps down, burst in wake-up", steps_down - steps_before, 4);
+        amplitude_ua = 0.0;
+        settle(2'd3, 4 * (2 * StepClocks + 3), settle_clocks);
+        expect_int("gain after the burst in wake-up", gain, 3);
+        clocks_then(40, 5000);
 
         // seeded random run
         for (events = 0; events < 400; events++) begin
