@@ -1,4 +1,4 @@
-"""PRBS7 light patterns for the link and ambient-step benches, and the bit timing that their post scripts assume."""
+"""PRBS7 light patterns for the link, ambient-step and wake-into-light benches, and the bit timing that their post scripts assume."""
 
 import argparse
 import sys
@@ -9,9 +9,16 @@ PERIOD = 10e-9
 EDGE = 1e-9
 START = 3e-6
 BITS = 360
+
+# the wake-into-light bench releases power-down at 1 us and starts the light 0.5 us later
+WAKE_LIGHT_START = 1.5e-6
+WAKE_LIGHT_BITS = 500
+
+# the ambient-step bench runs to 11.9 us, so that a 5 us recovery still shows 127 bits
 AMBIENT_BITS = 890
 
-PATTERNS = {"link_pattern": BITS, "ambient_pattern": AMBIENT_BITS}
+PATTERNS = {"link_pattern": (START, BITS), "ambient_pattern": (START, AMBIENT_BITS),
+            "wake_light_pattern": (WAKE_LIGHT_START, WAKE_LIGHT_BITS)}
 
 
 def prbs7(count, seed=SEED):
@@ -47,24 +54,26 @@ def deck_text(bits, start=START, name="link_pattern"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--pattern", choices=PATTERNS, action="append",
-                        help="write or check this pattern alone (default: every pattern)")
-    parser.add_argument("--output", type=Path, help="file for a single --pattern (default: beside this script)")
+    parser.add_argument("--pattern", choices=sorted(PATTERNS), action="append",
+                        help="one pattern deck, every one by default")
+    parser.add_argument("--output", type=Path, help="where a single --pattern goes")
     parser.add_argument("--check", action="store_true", help="fail if a committed file differs")
     options = parser.parse_args(argv)
     names = options.pattern or list(PATTERNS)
     if options.output and len(names) != 1:
         parser.error("--output needs exactly one --pattern")
-    failed = 0
+
+    status = 0
     for name in names:
+        start, count = PATTERNS[name]
+        text = deck_text(prbs7(count), start, name)
         output = options.output or Path(__file__).with_name(f"{name}.sp")
-        text = deck_text(prbs7(PATTERNS[name]), name=name)
         if not options.check:
             output.write_text(text)
         elif not output.exists() or output.read_text() != text:
             print(f"{output} is not what the generator writes", file=sys.stderr)
-            failed = 1
-    return failed
+            status = 1
+    return status
 
 
 if __name__ == "__main__":
