@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/botar.toml
 CONFIGS := signoff/botar.toml signoff/tia.toml
 CORNER  ?= tt
-BENCHES := ac noise psrr wake pd window link loop kick hysteresis trip offset window_delay bias
+BENCHES := ac noise psrr wake pd window link loop kick hysteresis trip offset window_delay bias ambient_step wake_light
 
 include rtl/logic.mk
 include model/model.mk

@@ -212,18 +212,18 @@ The receiver as signed off in run S3 was read again as at a design review, with 
    * - E4
      - Supply rejection is set by mismatch, and mean minus 3 sigma over 40 samples at ss_hot is 26.2 dB.
      - medium
-     - Not built yet. The psrr bench now measures the whole band, including the 100 MHz point that its window left out (failure note "Supply rejection measured short of 100 MHz").
-     - signoff/pending row review-e4-psrr-3sigma
+     - A decomposition run moved each device by its own one-sigma mismatch and found that every offset which the offset loop leaves across d1p and d1n (the stage-2 pair, tails and loads, the slicer's first pair) turns supply ripple into a differential current, because the stage-1 sources sat near triode at ss_hot. The sources now run at half their current density with the first stage's common mode about 60 mV lower, and the slicer's first pair has four times its area. Over 40 samples the mean minus 3 sigma is 35.0 dB at ss_hot and 34.4 dB at ss_cold (failure note "Supply rejection spread by mismatch"). The tia layout follows, with the compensation capacitor split so that d1p and d1n extract equal.
+     - project row psrr_3sigma (8 samples at ss_cold and ss_hot, statistic 3sigma); make psrr-stat, recorded in the README (run P2); tia configuration (drc, lvs, pex)
    * - E5
      - No bench steps the ambient during data.
      - low
-     - Not built yet.
-     - signoff/pending row review-e5-ambient-step
+     - The ambient-step bench steps the ambient from 0 to 30 uA in 50 ns under 5 uA PRBS7 at 78 dBohm and prints the bits lost and the recovery time. At ff_hot the step's peak stays under the high window, so no gain step brings the acquisition current, the offset loop slews alone and the data has not recovered 6.4 us later. The fix, a fast mode that a one-sign offset enters, is not built (failure note "Slow recovery from an ambient step").
+     - ambient-step bench at every corner (project rows ambient_recovery, ambient_clean_bits, ambient_errors_before, ambient_bits_before, ambient_bits_lost printed); signoff/pending rows for ambient_recovery and ambient_clean_bits
    * - E6
      - Woken into live light, the gain waits for the acquisition and settles 3.3 us after the light.
      - low
-     - Not built yet.
-     - signoff/pending row review-e6-wake-into-light
+     - A high window flag may end the acquisition with a step down from its clock 28 on, which the dark wake-up never reaches (failure note "Gain control woken into live light"). The gain now settles 1.80 to 1.92 us after the light. The logic bench covers the new sequence, and the flow routed it again.
+     - wake-into-light bench at both amplitudes at every corner (project rows wake_light_settle, wake_light_errors, wake_light_bits, wake_light_settle_release printed); wake bench rows wake_gain_steps, wake_gain_steps_rstn_late and wake_gain_steps_mismatch; logic bench; flow
    * - E7
      - CI took 62 minutes on 8 cores.
      - medium

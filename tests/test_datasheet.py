@@ -55,6 +55,53 @@ class Summary(unittest.TestCase):
         self.assertIn("run T1", text)
 
 
+class Corners(unittest.TestCase):
+    SPECS = [{"name": "ambient_recovery", "about": "recovery", "max": 5, "unit": "us", "figure": "ambient_step.recovery_us",
+              "origin": "botar"},
+             {"name": "wake_light_settle", "about": "settling", "max": 2, "unit": "us", "figure": "wake_light.agc_settle_us",
+              "origin": "botar"}]
+
+    def test_cells_by_corner_and_condition(self):
+        values = {"ambient_recovery": [("tt", 0.99, "us", "x"), ("ss_cold", 3.56, "us", "x")],
+                  "wake_light_settle": [("tt amplitude=5e-06", 0.0, "us", "x"), ("tt amplitude=0.00045", 1.8, "us", "x"),
+                                        ("ss_cold amplitude=0.00045", 1.92, "us", "x")]}
+        text = datasheet.corner_table(self.SPECS, values, "T1", ["ambient_recovery", "wake_light_settle"],
+                                      ["tt", "ss_cold", "ff_hot"])
+        self.assertIn("     - settling, amplitude=0.00045 (us)\n     - settling, amplitude=5e-06 (us)\n", text)
+        self.assertIn("   * - tt\n     - 0.99\n     - 1.8\n     - 0\n", text)
+        self.assertIn("   * - ss_cold\n     - 3.56\n     - 1.92\n     - no value\n", text)
+        self.assertIn("   * - ff_hot\n     - no value\n     - no value\n     - no value\n", text)
+
+    def test_row_missing_from_run_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.corner_table(self.SPECS, {}, "T1", ["ambient_recovery"], ["tt"])
+
+    def test_row_without_values_read_from_post_logs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for corner, text in (("tt", "clean_bits = 541\nrecovery_us = 0.9885\n"), ("ff_hot", "recovery_us = nan\n")):
+                run = Path(folder) / "ambient_step" / corner
+                run.mkdir(parents=True)
+                (run / "post.log").write_text(text)
+            text = datasheet.corner_table(self.SPECS, {}, "T1", ["ambient_recovery"], ["tt", "ff_hot"], folder)
+            self.assertIn("   * - tt\n     - 0.989\n", text)
+            self.assertIn("   * - ff_hot\n     - none in the run\n", text)
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.corner_table(self.SPECS, {}, "T1", ["ambient_recovery"], ["ss_cold"], folder)
+            (Path(folder) / "ambient_step/tt/post.log").write_text("recovery_us = soon\n")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.corner_table(self.SPECS, {}, "T1", ["ambient_recovery"], ["tt"], folder)
+
+    def test_pending_row_is_open(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "pending"
+            path.write_text("# open items\nbotar:spec:ambient_recovery  missed at ff_hot, see the note\n"
+                            "stretch-sensitivity  the stretch goal is missed\n")
+            pending = datasheet.read_pending(path)
+        self.assertEqual(pending, {"ambient_recovery"})
+        self.assertEqual(datasheet.status(self.SPECS[0], 0.9, 3.6, pending), "open, on the pending list")
+        self.assertEqual(datasheet.status(self.SPECS[1], 0.9, 1.9, pending), "met")
+
+
 class Inputs(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(datasheet.DatasheetError):
