@@ -9,10 +9,10 @@ Features
 - Two-stage fully differential transimpedance amplifier with four gain steps, 60, 66, 72 and 78 dBohm, and at least 70 MHz of bandwidth on each
 - Feedback resistor Rf and second-stage load Ri switched together in a fixed ratio, so the loop's unity-gain frequency stays nearly constant across the steps
 - Offset loop that removes up to 30 uA of ambient photocurrent, with a low corner under 200 kHz and a fast mode for acquisition
-- Automatic gain control from two window comparators and a 25 MHz up/down counter, with a 64-clock acquisition after every reset
+- Automatic gain control from two window comparators and a 25 MHz up/down counter, with a 64-clock acquisition after every reset that light may end early with a step down
 - Limiting slicer with about 3 mV of hysteresis and a CMOS data output
 - One power-down pin that turns every branch off and pulls the photodiode bias low
-- Input-referred circuit noise of about 34 nA rms from 1 kHz to 100 MHz at 78 dBohm with 30 uA ambient, beside about 30 nA of the ambient's own shot noise, and at least 30 dB of supply rejection from 1 to 100 MHz
+- Input-referred circuit noise of about 34 nA rms from 1 kHz to 100 MHz at 78 dBohm with 30 uA ambient, beside about 30 nA of the ambient's own shot noise, and at least 30 dB of supply rejection from 1 to 100 MHz, 34 dB at mean minus 3 sigma over mismatch
 
 Block diagram
 -------------
@@ -122,11 +122,22 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table is generated from run S4, .ci/run calling `make check` on a clean clone on 2026-12-23: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners (tt at 1.8 V and 27 C; ss at 1.71 V with high resistance and capacitance at 100 and 0 C; ff at 1.89 V with low resistance and capacitance at 100 and 0 C), with 8 mismatch samples where a row asks for them. Min and max are taken over every corner, sample and condition of the row, and typ is the tt figure, or its range over the row's conditions (gain steps, ambient, signal level). The source column says what was simulated. Every receiver bench runs the tia leaf from its C-only extraction and the other leaves from their schematics with estimated wire loads ("extracted tia"). The tia leaf's own row runs the extraction alone ("extracted leaf"). The model rows come from the behavioural model fitted at each corner to block runs of the same netlist ("model"), the logic rows from the RTL in Icarus ("RTL"), and the flow rows from the routed layout of the logic ("routed").
+The table is generated from run S6, .ci/run calling `make check` on a clean clone on 2026-12-24: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners (tt at 1.8 V and 27 C; ss at 1.71 V with high resistance and capacitance at 100 and 0 C; ff at 1.89 V with low resistance and capacitance at 100 and 0 C), with 8 mismatch samples where a row asks for them. Min and max are taken over every corner, sample and condition of the row, and typ is the tt figure, or its range over the row's conditions (gain steps, ambient, signal level). The source column says what was simulated. Every receiver bench runs the tia leaf from its C-only extraction and the other leaves from their schematics with estimated wire loads ("extracted tia"). The tia leaf's own row runs the extraction alone ("extracted leaf"). The model rows come from the behavioural model fitted at each corner to block runs of the same netlist ("model"), the logic rows from the RTL in Icarus ("RTL"), and the flow rows from the routed layout of the logic ("routed").
 
 .. include:: datasheet_table.rst
 
-Two stretch rows are not met. The gain step error holds 1 dB at tt, but the resistor corners alone move the untrimmed transimpedance by about 1.2 dB, so it misses at the other corners (failure note "Gain steps off nominal at the resistor corners"). The model's sensitivity is 3.80 to 8.14 uA pp against under 1 uA (see Sensitivity below). The trip centre is printed over 8 mismatch samples without a limit, which comes with the threshold circuit. The noise row is the circuit's own noise, as the specification defines it, and leaves out the shot noise of the 30 uA ambient, 28.0 to 30.9 nA over the corners through the same transimpedance and band (model run M2), which adds in power. Noise is an estimate from .noise of the analog receiver with its loops closed and a static gain code in place of the clocked logic, since ngspice has no periodic noise analysis.
+Two stretch rows are not met. The gain step error holds 1 dB at tt, but the resistor corners alone move the untrimmed transimpedance by about 1.2 dB, so it misses at the other corners (failure note "Gain steps off nominal at the resistor corners"). The model's sensitivity is 3.89 to 7.59 uA pp against under 1 uA (see Sensitivity below). The trip centre is printed over 8 mismatch samples without a limit, which comes with the threshold circuit. The noise row is the circuit's own noise, as the specification defines it, and leaves out the shot noise of the 30 uA ambient, 28.0 to 30.9 nA over the corners through the same transimpedance and band (model run M3, on the design before S6), which adds in power. Noise is an estimate from .noise of the analog receiver with its loops closed and a static gain code in place of the clocked logic, since ngspice has no periodic noise analysis.
+
+The supply rejection row holds every one of its 8 mismatch samples at each corner, and a second row holds their mean minus 3 sigma at ss_cold and ss_hot, where the rejection spreads most. Over 40 samples with 30 uA (run P2, `make psrr-stat`) the mean minus 3 sigma is 34.4 dB at ss_cold and 35.0 dB at ss_hot.
+
+Ambient step and wake into light
+--------------------------------
+
+The ambient-step bench sends 5 uA pp PRBS7 at 78 dBohm in the dark, with the light from 3 us as in the link bench, and steps the ambient from 0 to 30 uA in 50 ns at 5.5 us. The recovery is the time from the step to the last bit error, which 127 error-free bits must follow. No bit is wrong before the step. At ff_hot the step's peak stays under the high window, so no gain step brings the offset loop's acquisition current, and the data does not recover within the 6.4 us that the run follows (failure note "Slow recovery from an ambient step"). That row is open.
+
+Woken into live light, power-down is released 0.5 us before PRBS7 arrives with 30 uA ambient, so the light comes during the 64-clock acquisition. A high window flag may end the acquisition with a step down from its clock 28 on, and the gain settling is held to 2 us from the light, as for the link. Both tables are from run S6.
+
+.. include:: datasheet_corners.rst
 
 Sensitivity
 -----------
@@ -135,7 +146,7 @@ The sensitivity at a bit error rate of 1e-9 is the peak-to-peak photocurrent at 
 
     i_pp = [ (H + 2 abs(V_trip)) / Zt + 2 Q sqrt(i_n^2 + i_s^2) ] / (1 - 2 abs(r) - c),   Q = 5.998
 
-H is the hysteresis and V_trip the trip centre on outp minus outn against the operating point that the offset loop has nulled, the worst of 8 mismatch samples. Zt is the transimpedance at 10 MHz. i_n is the circuit's noise at the slicer's second stage, where the hysteresis acts, integrated to 10 GHz, and i_s the shot noise of the 30 uA ambient through the same response. r is the share of the light's own average that the offset loop has not yet removed at the first counted bit, 2 us after the light arrives, and c the share of the eye that the closed loop's response closes on PRBS7. Every term is measured on the transistors at 78 dBohm with 30 uA ambient by the model bench (run S4).
+H is the hysteresis and V_trip the trip centre on outp minus outn against the operating point that the offset loop has nulled, the worst of 8 mismatch samples. Zt is the transimpedance at 10 MHz. i_n is the circuit's noise at the slicer's second stage, where the hysteresis acts, integrated to 10 GHz, and i_s the shot noise of the 30 uA ambient through the same response. r is the share of the light's own average that the offset loop has not yet removed at the first counted bit, 2 us after the light arrives, and c the share of the eye that the closed loop's response closes on PRBS7. Every term is measured on the transistors at 78 dBohm with 30 uA ambient by the model bench (run S6).
 
 .. list-table::
    :header-rows: 1
@@ -150,57 +161,57 @@ H is the hysteresis and V_trip the trip centre on outp minus outn against the op
      - c (%)
      - sensitivity (uA pp)
    * - tt
-     - 2.52
-     - -4.61
-     - 7.93
-     - 1.48
-     - 82.0, 38.7
-     - 16.3
-     - 4.2
-     - 4.06
+     - 2.83
+     - -4.73
+     - 7.94
+     - 1.55
+     - 80.4, 39.0
+     - 18.0
+     - 4.3
+     - 4.39
    * - ss_hot
-     - 2.97
-     - -5.22
-     - 9.57
-     - 1.40
-     - 75.5, 34.7
-     - 23.9
-     - 5.3
-     - 5.11
-   * - ss_cold
-     - 1.74
-     - -4.09
-     - 9.50
-     - 1.04
-     - 69.7, 41.1
-     - 20.2
-     - 6.6
-     - 3.80
-   * - ff_hot
-     - 4.55
-     - -6.04
-     - 6.55
-     - 2.54
-     - 106, 33.8
+     - 3.19
+     - -5.21
+     - 9.67
+     - 1.41
+     - 75.2, 36.0
      - 22.4
-     - 7.5
-     - 8.14
+     - 5.5
+     - 4.84
+   * - ss_cold
+     - 2.13
+     - -4.18
+     - 9.50
+     - 1.11
+     - 68.6, 41.3
+     - 20.1
+     - 6.7
+     - 3.89
+   * - ff_hot
+     - 4.60
+     - -6.15
+     - 6.57
+     - 2.57
+     - 102, 34.1
+     - 20.7
+     - 7.8
+     - 7.59
    * - ff_cold
-     - 2.61
-     - -4.33
+     - 2.87
+     - -4.24
      - 6.45
-     - 1.75
-     - 92.2, 38.2
-     - 12.9
-     - 9.9
-     - 4.58
+     - 1.76
+     - 89.3, 38.1
+     - 14.9
+     - 10.0
+     - 4.86
 
-With its noise at zero and the nominal trip, the same equation predicts the amplitude at which the noiseless link starts to make errors: 0.819 uA pp at tt and 30 uA. The link on transistors makes 44 errors in 127 bits at 0.8 times that amplitude and none at 1.2 times (threshold bench, run S4), and its first error-free amplitude lies between 0.835 and 0.872 uA pp (run T1, Noiseless error onset of the link). The figure is held by the threshold, the noise beyond 100 MHz and the residual in about equal parts (failure note "Sensitivity against its threshold").
+With its noise at zero and the nominal trip, the same equation predicts the amplitude at which the noiseless link starts to make errors: 0.796 uA pp at tt and 30 uA. The link on transistors makes 39 errors in 127 bits at 0.8 times that amplitude and none at 1.2 times (threshold bench, run S6). On the design before S6's changes to the tia and the slicer, its first error-free amplitude lay between 0.835 and 0.872 uA pp (run T1, Noiseless error onset of the link). The figure is held by the threshold, the noise beyond 100 MHz and the residual in about equal parts (failure note "Sensitivity against its threshold").
 
 Typical performance
 -------------------
 
-Each figure is drawn by scripts/datasheet.py (`make datasheet RUN=S4 MODEL_RUN_NAME=M2`) from run S4, and the transimpedance figure's model from run M2, and names them.
+Each figure is drawn by scripts/datasheet.py (`make datasheet RUN=S6 MODEL_RUN_NAME=M4`) from run S6, and the transimpedance figure's model from run M4 (`make model-run` at tt on S6's design), and names them.
 
 .. image:: plots/transimpedance.png
 
@@ -225,11 +236,11 @@ Eye of outp - outn at tt on PRBS7 at 100 Mb/s, 5 uA peak-to-peak over 30 uA ambi
 Behavioural model
 -----------------
 
-The model (model/) is a set of Python modules, one a quantity, whose parameters the model bench fits at each corner to short block runs of the same netlist. These are the open-loop TIA with its feedback ports driven and held, the device noise grouped into the input pair, Rf, Ri, the sink and the pedestal, the common-mode ripple, and the offset loop. The closed loop is Zt = (A Rs - Ro) P / (1 + A B + s Ro Cin P), with the two-pole open-loop gain A, the input pole P = 1 / (1 + s Rf Cin), the feedback factor B with its own pole, the output resistance Ro and the photocurrent's transresistance Rs. Its bandwidth at 78 dBohm is within 4% of the transistors at every corner in S4. The terms of the slicer's decision come from three more decks: the trip bench's deck over 8 mismatch samples, a burst of the link's light, and the noise at the slicer. Its sensitivity, ambient and supply-ripple sweeps are recorded in Model sweeps, under doc/.
+The model (model/) is a set of Python modules, one a quantity, whose parameters the model bench fits at each corner to short block runs of the same netlist. These are the open-loop TIA with its feedback ports driven and held, the device noise grouped into the input pair, Rf, Ri, the sink and the pedestal, the common-mode ripple, and the offset loop. The closed loop is Zt = (A Rs - Ro) P / (1 + A B + s Ro Cin P), with the two-pole open-loop gain A, the input pole P = 1 / (1 + s Rf Cin), the feedback factor B with its own pole, the output resistance Ro and the photocurrent's transresistance Rs. Its bandwidth at 78 dBohm is within 4.3% of the transistors at every corner in S6. The terms of the slicer's decision come from three more decks: the trip bench's deck over 8 mismatch samples, a burst of the link's light, and the noise at the slicer. Its sensitivity, ambient and supply-ripple sweeps are recorded in Model sweeps, under doc/.
 
 Layout
 ------
 
 .. image:: tia_layout.png
 
-The tia leaf is drawn by layout/tia.tcl in batch Magic from the kit's device generators; `make plot` draws this picture from it. It measures 76.5 by 257 um. The input pair is a common-centroid, interdigitated array with end dummies and a guard ring, the two halves of every differential device are mirrored about one axis, and the Rf and Ri strings of the two sides are interleaved units with dummies at the row ends. The other leaves and the logic are not drawn in the macro yet; the logic has been through the stock OpenROAD flow on its own.
+The tia leaf is drawn by layout/tia.tcl in batch Magic from the kit's device generators; `make plot` draws this picture from it. It measures 76.5 by 269.4 um. The input pair is a common-centroid, interdigitated array with end dummies and a guard ring, the two halves of every differential device are mirrored about one axis, and the Rf and Ri strings of the two sides are interleaved units with dummies at the row ends. The other leaves and the logic are not drawn in the macro yet; the logic has been through the stock OpenROAD flow on its own.

@@ -149,9 +149,17 @@ def table(specs, values, run, pending=frozenset()):
     rows = []
     for spec in specs:
         if spec["name"] not in values:
-            rows.append([spec["about"], limit_text(spec), "", "", "", spec["unit"], "", f"not in run {run}"])
+            missing = "open, on the pending list" if spec["name"] in pending else f"not in run {run}"
+            rows.append([spec["about"], limit_text(spec), "", "", "", spec["unit"], "", missing])
             continue
         least, typical, greatest = summary(values[spec["name"]])
+        if spec.get("statistic") == "3sigma":
+            # each group gives mean - 3 sigma and mean + 3 sigma; only the side that the limit bounds is shown
+            rows.append([spec["about"], limit_text(spec), number(least) if "min" in spec else "", "",
+                         number(greatest) if "max" in spec else "", spec["unit"], source(spec),
+                         status(spec, least if "min" in spec else -math.inf, greatest if "max" in spec else math.inf,
+                                pending)])
+            continue
         if not typical:
             typ = ""
         elif typical[-1] - typical[0] <= 0.01 * max(abs(typical[-1]), 1e-30):

@@ -91,6 +91,22 @@ class Corners(unittest.TestCase):
             with self.assertRaises(datasheet.DatasheetError):
                 datasheet.corner_table(self.SPECS, {}, "T1", ["ambient_recovery"], ["tt"], folder)
 
+    def test_three_sigma_row_shows_the_bounded_side(self):
+        specs = [{"name": "psrr_3sigma", "about": "rejection", "min": 30, "unit": "dB", "figure": "psrr.psrr_db",
+                  "statistic": "3sigma", "origin": "botar"}]
+        values = {"psrr_3sigma": [("ss_cold ambient=0, 3sigma of 8 samples", 36.3, "dB", "x"),
+                                  ("ss_cold ambient=0, 3sigma of 8 samples", 44.5, "dB", "x")]}
+        text = datasheet.table(specs, values, "T1")
+        self.assertIn("     - at least 30\n     - 36.3\n     - \n     - \n     - dB\n", text)
+        self.assertIn("     - met\n", text)
+        values["psrr_3sigma"][0] = ("ss_cold ambient=0, 3sigma of 8 samples", 26.2, "dB", "x")
+        self.assertIn("     - missed\n", datasheet.table(specs, values, "T1"))
+
+    def test_row_without_values_on_pending_is_open(self):
+        text = datasheet.table(self.SPECS[:1], {}, "T1", {"ambient_recovery"})
+        self.assertIn("open, on the pending list", text)
+        self.assertIn("not in run T1", datasheet.table(self.SPECS[:1], {}, "T1"))
+
     def test_pending_row_is_open(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "pending"

@@ -81,4 +81,6 @@ Whether a freeze comes depends on the step's peak against the 250 mV high window
 
 The fix is left open, because it changes the offset loop or the gain-control logic. The loop needs a fast mode that its own offset enters, not only a gain step, for example the acquisition current while the amplifier stays saturated for longer than a few bits. That mode must not raise the loop's bandwidth during data, which the link bench, the noise row and the low-corner row hold.
 
-The bench figures are from `signoff sim` of the ambient-step bench at the five corners with no mismatch, run to 11.9 us. The probe figures are from one `signoff sim` of the probe deck at tt, ss_cold and ff_hot, which gave the same bits lost and gain steps as the bench over the bench's span.
+The bench figures are from run A1, `signoff sim` of the ambient-step bench at the five corners with no mismatch, run to 11.9 us. The probe figures are from run A2, one `signoff sim` of the probe deck at tt, ss_cold and ff_hot, which gave the same bits lost and gain steps as the bench over the bench's span. Both ran on the design before the changes to the tia and the slicer for supply rejection. On the final design (run S6) ss_hot recovers in 3.90 us with 193 bits lost, and the other corners read as above.
+
+A detector for that mode must tell a one-sign offset from a signal, which swings both ways within a few bits. The low window comparator already has one comparator for each polarity, so a window of 8 clocks in which only one of them fired marks such an offset. The acquisition current is no answer during data, though, because it raises the loop's low corner about 64 times, to a few MHz, where it would take the low frequencies out of the PRBS7 that the link counts. The mode needs a current between the normal and the acquisition current, or it must end before the counted bits resume, and the link rows must be rerun at both amplitudes with it.

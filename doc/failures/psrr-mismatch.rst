@@ -75,7 +75,7 @@ Each variant was run through the same decomposition at ss_hot (terms of the tia,
      - 2.8 mV/V
      - 34.9 dB
 
-The last variant was taken, because it acts where the ripple enters. The stage-1 sources are 480 um wide (twice the first cut) at the same current, with their reference diode doubled to match, and the follower gate's current source is a fifth of its old width, so cm1 sits about 60 mV lower. The sources now have 0.40 V across them at ss_hot and 0.41 V at ss_cold, and the stage-2 tails keep 0.51 V at ss_cold against their 0.25 V saturation voltage. With the tia fixed, the slicer's first pair carried half the remaining variance (2.3 mV/V a side), so it was given four times its area (w=16 l=0.3, the same W/L and so the same gain), which halved its terms to 1.2 mV/V (run Q2). The tia's layout follows the schematic, and its compensation capacitor is split into two mirrored halves, so d1p and d1n now extract to 126.9 fF each (85.1 and 88.5 fF before).
+The last variant was taken, because it acts where the ripple enters. The stage-1 sources are 480 um wide (twice the first cut) at the same current, with their reference diode doubled to match, and the follower gate's current source is a fifth of its old width, so cm1 sits about 60 mV lower. The sources now have 0.40 V across them at ss_hot and 0.41 V at ss_cold, and the stage-2 tails keep about 0.5 V at ss_cold against their 0.25 V saturation voltage. With the tia fixed, the slicer's first pair carried half the remaining variance (2.3 mV/V a side), so it was given four times its area (w=16 l=0.3, the same W/L and so the same gain), which halved its terms to 1.2 mV/V (run Q2). The tia's layout follows the schematic, and its compensation capacitor is split into two mirrored halves, so d1p and d1n now extract to 126.9 fF each (85.1 and 88.5 fF before).
 
 .. list-table:: After the change, ss_hot, 30 uA
    :header-rows: 1

@@ -27,9 +27,11 @@ The TIA switches its feedback resistor Rf and its second-stage load Ri together 
 | slicer | spice/slicer.sp | cascoded first stage, two resistor-loaded stages with about 3 mV of hysteresis referred to the input, differential-to-CMOS stage, kit buffer |
 | window | spice/window.sp | window comparator, threshold set by a current through res_high_po (two instances, 250 and 80 mV) |
 | bias | spice/bias.sp | mirrors of the 20 uA reference, vref from an lvt replica of the input pair and a supply divider, vpd switch and two-section filter, ready |
-| gain_ctrl | rtl/gain_ctrl.sv | clock gate, reset synchroniser, sticky flags, up/down counter, acquisition and freeze sequencing |
+| gain_ctrl | rtl/gain_ctrl.sv | clock gate, reset synchroniser, sticky flags, up/down counter, acquisition and freeze sequencing, a high flag that may end the acquisition with a step down from its clock 28 |
 
 spice/botar_core.sp wires the leaves with the three loop-break pairs brought out and carries the estimated wire loads of the nets between blocks, spice/botar_analog.sp closes the loops, and spice/botar.sp adds the logic through ngspice's d_cosim with Icarus (spice/botar_gates.sp uses the routed kit-cell netlist instead, for supply current). The logic outputs reach the switch gates through kit hd buffers (spice/gain_drivers.sp).
+
+After power-down release the logic holds the offset loop in its fast mode for 64 clocks from the bias block's ready flag. Light that arrives during that acquisition may step the gain down from clock 28 of it on, which the dark wake-up never reaches, because until then the ambient offset that the loop is still removing can cross the high window (failure note "Gain control woken into live light").
 
 The gain_ctrl logic goes through the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh). Its SDC clocks clk at 25 MHz and gives hi and lo, which clock the sticky window flags, clocks of their own whose crossings with clk are bounded by set_max_delay. The flow repairs and times the slow (ss, -40 C, 1.6 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. The clock tree starts at the clock gate's output and the raw clock net is kept out of the tree and of repair, because a buffer there would switch in power-down. The script fails if any cell but the clock gate sits on the raw clock, prints the routing and antenna violations and the worst setup and hold slack at each corner, and fails if spice/gain_ctrl_gates.sp is not the netlist of the routed layout. `make logic-gates` reruns the flow and rewrites that file, which holds the kit cells in their own pin order and each net's wire capacitance from the flow's extraction.
 
@@ -37,19 +39,21 @@ The behavioural model in model/ reads like its equations, one module a quantity:
 
 The sensitivity is [(H + 2 |V_trip|) / Zt + 2 Q sqrt(i_n^2 + i_s^2)] / (1 - 2 |r| - c) at a bit error rate of 1e-9 (Q = 5.998). A bit must clear half the slicer's hysteresis H and its trip centre V_trip on outp minus outn, both from the trip bench's deck (benches/trip.sp) over 8 mismatch samples, of which the worst is taken. i_n is the circuit's noise at the output of the slicer's second stage, where the hysteresis acts, integrated to 10 GHz, i_s the shot noise of the 30 uA ambient through the same response, r the residual of the light's average at the link's first counted bit, from a burst of the link's PRBS7 at the figure's own amplitude, and c the share of the eye that the closed loop's response closes on PRBS7. The threshold bench (`python3 -m model.threshold`) sets the noise to zero, predicts the amplitude at which the noiseless link starts to make errors at tt and runs the link bench's deck at 0.8 and 1.2 times it; `make threshold-search RUN=...` finds the first error-free amplitude by bisection, recorded in Noiseless error onset of the link, under doc/, from run T1.
 
-The sweeps are make targets (`make model-run CORNER=tt`, then `make model-sweeps RUN=...`), recorded in Model sweeps, under doc/, from run M2: `signoff sim` of the model bench alone at the five corners with `--samples 0 --out build/model` and all four steps on 2026-12-23.
+The sweeps are make targets (`make model-run CORNER=tt`, then `make model-sweeps RUN=...`), recorded in Model sweeps, under doc/, from run M4: `signoff sim` of the model bench alone at tt with `--samples 0 --out build/model` and all four steps on 2026-12-24, on the design of S6.
 
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions, the electrical characteristics over the corners and the main curves; `make datasheet RUN=... MODEL_RUN_NAME=...` regenerates its table and figures (scripts/datasheet.py) from the last `make check`, with the four-step transimpedance figure from the last `make model-run` folder.
 
 The tia leaf is drawn by layout/tia.tcl in batch Magic from the kit's device generators (`make layout`, picture doc/tia_layout.png by `make plot`). The input pair is a common-centroid, interdigitated array with end dummies and a guard ring, the two halves of every differential device are mirrored about one axis, and the Rf and Ri strings of the two sides are interleaved units with dummies at the row ends. The switch wells sit on vpd. Every receiver bench simulates the leaf's C-only extraction.
 
-| drawn tia | value (run S2) |
+| drawn tia | value (run S6) |
 |---|---|
-| area | 19,695 um2 (76.5 x 257 um) |
-| wiring capacitance, all nets | 1,715 fF |
+| area | 20,613 um2 (76.5 x 269.4 um) |
+| wiring capacitance, all nets | 1,907 fF |
 | inp, inn | 44.9, 50.2 fF |
-| outp, outn | 39.2, 39.8 fF |
-| d1p, d1n | 85.1, 88.5 fF |
+| outp, outn | 40.3, 41.0 fF |
+| d1p, d1n | 126.9, 126.9 fF |
+
+The compensation capacitor is split into two mirrored halves with their plates crossed, so that d1p and d1n, which carry the first stage's supply ripple, extract equal. inn's extra capacitance is to vss and vpd and comes from the dummy capacitors and Magic counting metal-4 over them.
 
 ## Ports
 
@@ -68,103 +72,141 @@ The tia leaf is drawn by layout/tia.tcl in batch Magic from the kit's device gen
 
 ## Results
 
-Run S4 is .ci/run, which calls `make check`, on a clean clone with an empty HOME on 2026-12-23 on 8 cores: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners of the limits files (tt, ss_hot, ss_cold, ff_hot, ff_cold) and 8 mismatch samples where a row asks. The tia leaf is simulated from its C-only extraction, and the other leaves from their schematics with estimated wire loads. The schematic figures are from `signoff sim` runs of the same benches on the final tia schematic during design, with the first-cut offset loop and slicer, and are given only where the extraction moved a row by more than a few per cent. S4 ended SIGNOFF PASS for the receiver and for the tia leaf. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum from S4.
+Run S6 is .ci/run, which calls `make check`, on a clean clone with an empty HOME on 2026-12-24 on 8 cores: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners of the limits files (tt, ss_hot, ss_cold, ff_hot, ff_cold) and 8 mismatch samples where a row asks. The tia leaf is simulated from its C-only extraction, and the other leaves from their schematics with estimated wire loads. The schematic figures are from run D1, `signoff sim` of the ac, noise and psrr benches with `--schematic` at the five corners during design, on the final tia and the slicer before its first pair grew. S6 ended SIGNOFF OPEN for the receiver, whose only failures are the two ambient-step rows on the pending list, and SIGNOFF PASS for the tia leaf. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum from S6.
 
-| row | limit | tt (S4) | worst corner (S4) | schematic worst | status |
+| row | limit | tt (S6) | worst corner (S6) | schematic worst (D1) | status |
 |---|---|---|---|---|---|
-| bandwidth, every step, 0 and 30 uA | at least 70 MHz | 129 to 144 MHz | 99.6 MHz (ff_hot, 72 dBohm) | 87 MHz (ff_hot, 78 dBohm) | met |
-| tia_bandwidth, extracted leaf alone | at least 70 MHz | 129 to 144 MHz | 99.6 MHz (ff_hot, 72 dBohm) | | met |
-| peaking | under 1.5 dB | 0.11 to 0.48 dB | 0.65 dB (ff_cold, 78 dBohm) | 0.31 dB | met |
-| offset loop low corner | at most 200 kHz | 62 to 150 kHz | 161 kHz (ss_cold, 60 dBohm, 30 uA) | | met |
-| gain step error (stretch) | within 1 dB | 0.01 to 0.17 dB | 2.61 dB (ff_hot, 60 dBohm) | 2.70 dB | missed, stretch |
-| noise, 78 dBohm, 30 uA, the circuit alone | at most 40 nA | 33.5 nA | 38.8 nA (ff_hot) | 37.2 nA | met |
-| supply rejection, 8 samples | at least 30 dB | 41.0 to 53.1 dB | 30.9 dB (ss_hot, 30 uA) | | met |
-| output common mode below the supply, 30 and 100 MHz | at least 20 and 21 dB | 35.2 and 44.6 dB | 30.8 dB (ss_cold) and 36.8 dB (ff_hot) | | met |
-| input common mode below the supply, 100 MHz | at least 36 dB | 38.5 dB | 38.0 dB (ff_hot) | | met |
+| bandwidth, every step, 0 and 30 uA | at least 70 MHz | 132 to 146 MHz | 103 MHz (ff_hot, 72 dBohm) | 89.5 MHz (ff_hot, 78 dBohm) | met |
+| tia_bandwidth, extracted leaf alone | at least 70 MHz | 132 to 146 MHz | 103 MHz (ff_hot, 72 dBohm) | | met |
+| peaking | under 1.5 dB | 0.11 to 0.49 dB | 0.68 dB (ss_cold, 78 dBohm) | 0.67 dB (ff_cold) | met |
+| offset loop low corner | at most 200 kHz | 63 to 153 kHz | 161 kHz (ss_cold, 60 dBohm, 30 uA) | | met |
+| gain step error (stretch) | within 1 dB | 0.004 to 0.17 dB | 2.58 dB (ff_hot, 60 dBohm) | | missed, stretch |
+| noise, 78 dBohm, 30 uA, the circuit alone | at most 40 nA | 34.1 nA | 39.4 nA (ff_hot) | 36.7 nA (ff_hot) | met |
+| supply rejection, 8 samples | at least 30 dB | 46.8 to 51.4 dB | 38.1 dB (ss_cold, 30 uA) | 37.2 dB (ss_hot, 30 uA) | met |
+| supply rejection, mean minus 3 sigma of 8 samples, ss_cold and ss_hot | at least 30 dB | | 36.3 dB (ss_cold, dark), 37.4 dB (ss_hot) | | met |
+| output common mode below the supply, 30 and 100 MHz | at least 20 and 21 dB | 34.9 and 52.1 dB | 30.1 dB (ss_cold) and 39.1 dB (ff_hot) | | met |
+| input common mode below the supply, 100 MHz | at least 36 dB | 38.6 dB | 38.1 dB (ff_hot) | | met |
 | vpd below the supply, 100 MHz | at least 40 dB | 54.7 dB | 52.9 dB (ss_cold) | | met |
-| wake-up, 0 and 30 uA | at most 5 us | 1.39 and 1.50 us | 1.82 us (ss_cold, 30 uA) | | met |
-| wake-up, 8 samples | at most 5 us | 1.45 to 1.54 us | | | met |
-| wake-up, rstn 1 us after pd | at most 5 us | 1.38 and 1.50 us | 1.82 us (ss_cold) | | met |
+| wake-up, 0 and 30 uA | at most 5 us | 1.37 and 1.50 us | 1.82 us (ss_cold, 30 uA) | | met |
+| wake-up, 8 samples | at most 5 us | 1.43 to 1.58 us | | | met |
+| wake-up, rstn 1 us after pd | at most 5 us | 1.37 and 1.50 us | 1.82 us (ss_cold) | | met |
+| gain steps in the dark wake-up, 0 and 30 uA, rstn late, 8 samples | 0 | 0 | 0 at every corner | | met |
 | data edges in the dark, 5 to 7 us after the release, 0 and 30 uA | 0 | 0 | 0 at every corner | | met |
 | power-down current, ff_hot, routed logic | at most 2 uA | | 0.77 uA | | met |
-| active power, tt | at most 14 mW | 7.05 (5 uA) and 7.45 mW (450 uA) | | | met |
+| active power, tt | at most 14 mW | 7.18 (5 uA) and 7.61 mW (450 uA) | | | met |
 | bit errors, 127 bits, 5 and 450 uA | 0 | 0 and 0 | 0 at every corner | | met |
 | bits checked | at least 127 | 127 | 127 | | met |
 | gain settling | at most 2 us | 0 and 0.98 us | 0.98 us (ss_cold) | | met |
-| window span | at least 6.02 dB | 9.67 dB | 9.42 dB (ff_hot) | | met |
+| woken into light: gain settling from the light, 5 and 450 uA | at most 2 us | 0 and 1.80 us | 1.92 us (ss_cold, 450 uA) | | met |
+| woken into light: gain settling from the release | printed | 0 and 2.30 us | 2.42 us (ss_cold, 450 uA) | | printed |
+| woken into light: bit errors and bits checked | 0, at least 127 | 0, 127 | 0, 127 at every corner | | met |
+| ambient step: recovery to the last bit error | at most 5 us | 0.99 us | no recovery within the run at ff_hot; 3.90 us at ss_hot | | missed at ff_hot, pending |
+| ambient step: error-free bits after the last error | at least 127 | 541 | 1 (ff_hot) | | missed at ff_hot, pending |
+| ambient step: bits lost | printed | 49 | 317 (ff_hot) | | printed |
+| ambient step: bit errors before the step, bits compared | 0, at least 50 | 0, 50 | 0, 50 at every corner | | met |
+| window span | at least 6.02 dB | 9.67 dB | 9.43 dB (ff_hot) | | met |
 | window span, 8 samples | at least 6.02 dB | 8.42 to 10.7 dB | | | met |
 | window delay margin, low and high | at least 1 ns | 3.66 and 4.50 ns | 3.22 ns (ss_hot, low) | | met |
 | window delay margin, 8 samples | at least 1 ns | 3.52 to 3.78 ns | | | met |
-| slicer kick on outp minus outn | at most 1 mV | 0.10 mV | 0.14 mV (ss_cold) | | met |
-| slicer hysteresis | 1 to 10 mV | 2.98 mV | 2.19 (ss_cold) to 5.21 mV (ff_hot) | | met |
-| trip centre against the loop-nulled point, 8 samples | no limit yet | -4.61 to 1.79 mV | -6.04 mV (ff_hot) | | printed |
-| offset left at the slicer, 8 samples | within 4 mV | -0.81 to 2.37 mV | 3.27 mV (ff_hot, 78 dBohm, 30 uA) | | met |
-| offset integrator, 8 samples | 0.3 to 1.5 V | 0.61 to 1.36 V | 0.55 to 1.42 V | | met |
+| slicer kick on outp minus outn | at most 1 mV | 0.37 mV | 0.51 mV (ss_cold) | | met |
+| slicer hysteresis | 1 to 10 mV | 2.93 mV | 2.20 (ss_cold) to 4.74 mV (ff_hot) | | met |
+| trip centre against the loop-nulled point, 8 samples | no limit yet | -4.73 to 2.55 mV | -6.15 mV (ff_hot) | | printed |
+| offset left at the slicer, 8 samples | within 4 mV | -1.19 to 1.98 mV | 2.62 mV (ff_hot, 78 dBohm, 30 uA) | | met |
+| offset integrator, 8 samples | 0.3 to 1.5 V | 0.63 to 1.33 V | 0.58 to 1.39 V | | met |
 | vref | 1.0 to 1.25 V | 1.12 V | 1.09 (ss_hot) to 1.13 V (ff_cold) | | met |
 | vpd drop at 255 uA | at most 0.3 V | 0.24 V | 0.28 V (ss_hot) | | met |
 | ready after power-down release | at most 0.5 us | 0.14 us | 0.14 us | | met |
-| transimpedance loop phase margin | at least 45 deg | 72.8 to 121 deg | 65.4 deg (ss_cold, 78 dBohm) | | met |
-| common-mode loop phase margin | at least 45 deg | 77.1 to 80.0 deg | 75.7 deg (ff_hot, 60 dBohm) | | met |
-| offset loop phase margin | at least 45 deg | 85.9 to 89.8 deg | 85.6 deg (ss_cold) | | met |
+| transimpedance loop phase margin | at least 45 deg | 70.9 to 120 deg | 63.6 deg (ss_cold, 78 dBohm) | | met |
+| common-mode loop phase margin | at least 45 deg | 77.0 to 79.9 deg | 75.6 deg (ff_hot, 60 dBohm) | | met |
+| offset loop phase margin | at least 45 deg | 85.8 to 89.7 deg | 85.5 deg (ff_cold) | | met |
 | logic bench failures | 0 | 0 | | | met |
 | outputs unknown after reset | 0 | 0 | | | met |
 | drc, lvs, pex of the tia leaf | zero errors, match | | | | met |
-| model bandwidth at 78 dBohm | at least 70 MHz | 144 MHz | 105 MHz (ff_hot) | | met, model |
-| model bandwidth against the transistors | within 10% | 0.35% | 3.9% (ff_cold) | | met, model |
-| model sensitivity at a bit error rate of 1e-9 (stretch) | under 1 uA pp | 4.06 uA | 8.14 uA (ff_hot) | | missed, stretch, model |
-| link errors at 1.2 times the model's noiseless onset, tt | 0 | 0 (onset 0.819 uA pp) | | | met, model against transistors |
-| link errors at 0.8 times the model's noiseless onset, tt | at least 1 | 44 | | | met, model against transistors |
+| model bandwidth at 78 dBohm | at least 70 MHz | 148 MHz | 110 MHz (ff_hot) | | met, model |
+| model bandwidth against the transistors | within 10% | 1.29% | 4.25% (ff_cold) | | met, model |
+| model sensitivity at a bit error rate of 1e-9 (stretch) | under 1 uA pp | 4.39 uA | 7.59 uA (ff_hot) | | missed, stretch, model |
+| link errors at 1.2 times the model's noiseless onset, tt | 0 | 0 (onset 0.796 uA pp) | | | met, model against transistors |
+| link errors at 0.8 times the model's noiseless onset, tt | at least 1 | 39 | | | met, model against transistors |
 | bits checked in each threshold run | at least 127 | 127 | | | met |
 | routing and antenna violations of the logic | 0 | 0 and 0 | | | met, routed |
-| worst setup and hold slack, slow corner | at least 0 | 3.91 and 0.156 ns | | | met, routed |
-| worst setup and hold slack, fast corner | at least 0 | 4.70 and 0.113 ns | | | met, routed |
+| worst setup and hold slack, slow corner | at least 0 | 3.92 and 0.156 ns | | | met, routed |
+| worst setup and hold slack, fast corner | at least 0 | 4.71 and 0.111 ns | | | met, routed |
 
-The noise row is the circuit's own noise, as the specification defines it. The shot noise of the 30 uA ambient, through the same transimpedance from 1 kHz to 100 MHz, is 28.0 to 30.9 nA over the corners (model run M2), and adds to it in power.
+The noise row is the circuit's own noise, as the specification defines it. The shot noise of the 30 uA ambient, through the same transimpedance from 1 kHz to 100 MHz, is 28.0 to 30.9 nA over the corners (model run M3, on the design before S6), and adds to it in power. The noise margin at ff_hot is 0.6 nA. The row read 38.8 nA there in S4, before the changes of S6 to the tia and the slicer; which of them adds the 0.6 nA was not measured.
 
-The sensitivity counts every term that a bit must clear, each measured on the transistors at that corner by the model bench (S4, equal to M2):
+### Supply rejection over mismatch
+
+`make psrr-stat` runs the psrr bench at ss_cold and ss_hot, where the rejection is lowest, with 40 mismatch samples each and 30 uA ambient, and prints each sample's worst rejection from 1 to 100 MHz with its frequency (scripts/psrr_stat.py, sample sigma). Run P2 is that target on 2026-12-24 on the extracted tia of S6's design. Before the change, the same 40 samples at ss_hot gave a worst of 30.55 dB, a mean of 39.45 dB and a sigma of 4.41 dB, so 26.2 dB at mean minus 3 sigma.
+
+| corner | samples | worst | mean | sigma | mean minus 3 sigma |
+|---|---|---|---|---|---|
+| ss_cold | 40 | 36.98 dB | 41.26 dB | 2.28 dB | 34.41 dB |
+| ss_hot | 40 | 36.57 dB | 42.14 dB | 2.38 dB | 35.00 dB |
+
+Most samples are worst at 100 MHz and some at 1 MHz. The row psrr_3sigma holds the same statistic over the psrr row's own 8 samples at ss_cold and ss_hot, at 0 and 30 uA. The decomposition that found the mechanism, and the attempts, are in the failure note "Supply rejection spread by mismatch".
+
+### Ambient step and wake into light
+
+The ambient-step bench sends 5 uA PRBS7 at 78 dBohm with the light from 3 us, as the link bench does, and steps the ambient from 0 to 30 uA in 50 ns at 5.5 us. It counts the bits lost from the step on and the time from the step to the last bit error, which must be followed by 127 error-free bits. The wake-into-light bench releases power-down at 1 us with 30 uA ambient and starts PRBS7 at 1.5 us, during the 64-clock acquisition, and counts 127 bits after the gain settles.
+
+| corner (S6) | ambient step: bits lost | ambient step: recovery | woken into light, 450 uA: settling from the light, from the release | woken into light, 5 uA |
+|---|---|---|---|---|
+| tt | 49 | 0.99 us | 1.80, 2.30 us | no step, 0 errors |
+| ss_hot | 193 | 3.90 us | 1.80, 2.30 us | no step, 0 errors |
+| ss_cold | 177 | 3.56 us | 1.92, 2.42 us | no step, 0 errors |
+| ff_hot | 317 | none within the run (6.4 us) | 1.80, 2.30 us | no step, 0 errors |
+| ff_cold | 44 | 0.87 us | 1.80, 2.30 us | no step, 0 errors |
+
+No bit was wrong before the step at any corner, and the receiver woken into light made no error in 127 bits at any corner. At ff_hot the step's peak on outp minus outn stays under the 250 mV high window, so no gain step brings the acquisition current and the offset loop slews alone at about 27 mV/us; the data has not recovered by the end of the run (failure note "Slow recovery from an ambient step"). Before the logic change the gain woken into 450 uA settled 3.24 us after the light at tt (run W0, the same bench on the earlier logic).
+
+### Sensitivity
+
+The sensitivity counts every term that a bit must clear, each measured on the transistors at that corner by the model bench (S6):
 
 | corner | hysteresis H | worst trip centre | Zt | threshold | noise at the decision, circuit and shot | noise term | residual r | closure c | sensitivity |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.52 mV | -4.61 mV | 7.93 kohm | 1.48 uA | 82.0 and 38.7 nA | 1.09 uA | 16.3% | 4.2% | 4.06 uA pp |
-| ss_hot | 2.97 mV | -5.22 mV | 9.57 kohm | 1.40 uA | 75.5 and 34.7 nA | 1.00 uA | 23.9% | 5.3% | 5.11 uA pp |
-| ss_cold | 1.74 mV | -4.09 mV | 9.50 kohm | 1.04 uA | 69.7 and 41.1 nA | 0.97 uA | 20.2% | 6.6% | 3.80 uA pp |
-| ff_hot | 4.55 mV | -6.04 mV | 6.55 kohm | 2.54 uA | 106 and 33.8 nA | 1.34 uA | 22.4% | 7.5% | 8.14 uA pp |
-| ff_cold | 2.61 mV | -4.33 mV | 6.45 kohm | 1.75 uA | 92.2 and 38.2 nA | 1.20 uA | 12.9% | 9.9% | 4.58 uA pp |
+| tt | 2.83 mV | -4.73 mV | 7.94 kohm | 1.55 uA | 80.4 and 39.0 nA | 1.07 uA | 18.0% | 4.3% | 4.39 uA pp |
+| ss_hot | 3.19 mV | -5.21 mV | 9.67 kohm | 1.41 uA | 75.2 and 36.0 nA | 1.00 uA | 22.4% | 5.5% | 4.84 uA pp |
+| ss_cold | 2.13 mV | -4.18 mV | 9.50 kohm | 1.11 uA | 68.6 and 41.3 nA | 0.96 uA | 20.1% | 6.7% | 3.89 uA pp |
+| ff_hot | 4.60 mV | -6.15 mV | 6.57 kohm | 2.57 uA | 102 and 34.1 nA | 1.29 uA | 20.7% | 7.8% | 7.59 uA pp |
+| ff_cold | 2.87 mV | -4.24 mV | 6.45 kohm | 1.76 uA | 89.3 and 38.1 nA | 1.17 uA | 14.9% | 10.0% | 4.86 uA pp |
 
-The stretch goal of 1 uA pp is missed at every corner. The threshold, the noise beyond 100 MHz and the residual of the light's average each take about a third, and the failure note "Sensitivity against its threshold" gives the budget that the threshold circuit must meet. With its noise at zero and the nominal terms, the model predicts the noiseless onset at tt and 30 uA as 0.819 uA pp (threshold bench, S4), and the search of run T1 puts the first error-free amplitude between 0.835 and 0.872 uA pp at 30 uA and between 0.911 and 0.951 uA pp in the dark (Noiseless error onset of the link, under doc/).
+The stretch goal of 1 uA pp is missed at every corner. The threshold, the noise beyond 100 MHz and the residual of the light's average each take about a third, and the failure note "Sensitivity against its threshold" gives the budget that the threshold circuit must meet. Against run S5, after the changes to the tia and the slicer, the hysteresis referred to outp minus outn rose from 2.52 to 2.83 mV at tt and the figure from 4.27 to 4.39 uA pp. With its noise at zero and the nominal terms, the model predicts the noiseless onset at tt and 30 uA as 0.796 uA pp (threshold bench, S6), and the search of run T1, on the design before the changes of S6, puts the first error-free amplitude between 0.835 and 0.872 uA pp at 30 uA and between 0.911 and 0.951 uA pp in the dark (Noiseless error onset of the link, under doc/).
 
-In the link bench the logic reset is released at 0.1 us and the light starts at 3 us, after the 64-clock acquisition. At tt the eye at the sampling point is 8.5 ns wide out of 10 ns at 5 uA and 5.5 ns at 450 uA (S4).
+In the link bench the logic reset is released at 0.1 us and the light starts at 3 us, after the 64-clock acquisition. At tt the eye at the sampling point is 8.5 ns wide out of 10 ns at 5 uA and 5.5 ns at 450 uA (S6).
 
-The corner crossings (slow and cold at both supplies, fast and hot at the low supply, passives against transistors) are recorded in Corner crossings, under doc/; every binding row holds there.
+The corner crossings (slow and cold at both supplies, fast and hot at the low supply, passives against transistors) are recorded in Corner crossings, under doc/, from run X1 on the design before S6's changes to the tia and the slicer; they were not rerun.
 
 ### CPU time
 
-S4 took 36 minutes on 8 cores from the clone to the last verdict: 21 minutes for the receiver's rows, 11 for its faults, and the rest for the tests, the layout, the flow and the tia leaf. The figures below are the durations of each bench's runs in S4, one thread a run with all 8 cores busy, so they bound its CPU time from above (128 CPU minutes in all).
+S6 took 43 minutes on 8 cores from the clone to the last verdict, with 254 CPU minutes of user time and 5 of system time (/usr/bin/time of the whole .ci/run). Of the wall time, 32 minutes went to the receiver's rows and 10 to its faults. The figures below are the durations of each bench's runs in S6, one thread a run with all 8 cores busy, so they bound its CPU time from above (232 minutes in all). The faults rerun their rows at every corner on two cores each (608 s for the receiver, most of it the model bench at five corners under the bias fault, 7 s for the tia leaf).
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| link | 10 | 29.9 | 213 s |
-| wake | 28 | 28.1 | 85 s |
-| model | 5 | 20.7 | 275 s |
-| offset | 96 | 6.5 | 10 s |
-| loop | 40 | 6.5 | 16 s |
-| psrr | 90 | 5.5 | 7 s |
-| threshold | 1 | 5.2 | 314 s |
-| kick | 5 | 5.2 | 65 s |
-| window_delay | 13 | 5.0 | 25 s |
-| trip | 24 | 4.6 | 14 s |
-| pd | 1 | 3.0 | 182 s |
-| ac | 40 | 2.5 | 5 s |
+| wake_light | 10 | 40.2 | 286 s |
+| link | 10 | 38.9 | 279 s |
+| ambient_step | 5 | 37.3 | 511 s |
+| wake | 28 | 35.7 | 92 s |
+| model | 5 | 19.7 | 260 s |
+| psrr | 90 | 8.7 | 16 s |
+| loop | 40 | 7.7 | 18 s |
+| threshold | 1 | 7.2 | 434 s |
+| offset | 96 | 6.7 | 8 s |
+| trip | 24 | 6.0 | 25 s |
+| window_delay | 13 | 5.6 | 36 s |
+| kick | 5 | 4.8 | 78 s |
+| pd | 1 | 3.9 | 235 s |
+| ac | 40 | 3.8 | 9 s |
 | hysteresis | 5 | 2.3 | 31 s |
-| flow | 1 | 1.5 | 93 s |
+| flow | 1 | 1.4 | 83 s |
 | window | 13 | 1.2 | 6 s |
-| noise | 5 | 0.4 | 6 s |
+| noise | 5 | 0.8 | 13 s |
 | bias | 5 | 0.2 | 3 s |
-| logic | 1 | 0.0 | 3 s |
+| logic | 1 | 0.0 | 2 s |
 
-The faults rerun their rows at every corner on two cores each (632 s for the receiver, most of it the model bench at five corners under the bias fault, 5 s for the tia leaf), and drc, lvs and pex of the leaf take about 13 s. Against S3 the wake runs end at 8 us in place of 12 us, the window-delay ramp at its last peak with its bit runs on a 20 ps step, and the model bench fits the 78 dBohm step alone and traces the sink's range in slow mode only, while the trip and threshold benches and the model's decision terms are new. One run of the hysteresis bench at tt took 18 s alone and 19 to 21 s with eight copies running at once on this machine, against 70 s in S3, so S3's durations are not this machine's own under full load; their cause was not found.
+The ambient-step and wake-into-light benches are new in S6 and take 78 of the 232 minutes; each of their runs costs about as much as a link run. At 254 CPU minutes the whole .ci/run would take more than CI's two hours on a 2-core machine, against a target of at most 200 CPU minutes, which is not met yet. Run durations on this machine vary by a factor of 2 to 3 from run to run, so the figures compare only within one run.
 
-Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints: the two stretch rows (sensitivity and gain step error), the trip centre's limit, and the findings of the last review that later work answers.
+Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints: the two ambient-step rows at ff_hot, the two stretch rows (sensitivity and gain step error), the trip centre's limit, and the findings of the last review that later work answers.
 
 ## Sign-off
 
@@ -175,4 +217,4 @@ The project is judged by `signoff`, the sign-off command installed on the build 
     make link        # the whole receiver on PRBS7 at the typical corner
     make check       # the tests and the whole sign-off run
 
-`make ac CORNER=ss_cold` and the like run one bench at one corner, `make threshold-search RUN=...` searches the link's noiseless error onset at tt, `make layout` draws the tia leaf, `make crossings` runs the corner crossings, the logic benches run with `make logic`, and `make logic-gates` reruns the flow. ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, netgen, KLayout, Python 3 with NumPy, SciPy and Matplotlib and the SKY130 kit under PDK_ROOT are needed; .ci/run installs the Debian and Python packages and calls `make check`.
+`make ac CORNER=ss_cold` and the like run one bench at one corner, `make psrr-stat RUN=...` runs the supply rejection over 40 mismatch samples at ss_cold and ss_hot, `make threshold-search RUN=...` searches the link's noiseless error onset at tt, `make layout` draws the tia leaf, `make crossings` runs the corner crossings, the logic benches run with `make logic`, and `make logic-gates` reruns the flow. ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, netgen, KLayout, Python 3 with NumPy, SciPy and Matplotlib and the SKY130 kit under PDK_ROOT are needed; .ci/run installs the Debian and Python packages and calls `make check`.
