@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ambient_step_post  # noqa: E402
-from prbs import AMBIENT_BITS, PERIOD, START, prbs7  # noqa: E402
+from prbs import AMBIENT_BITS, PERIOD, START  # noqa: E402
+from test_link_post import waveform as link_waveform  # noqa: E402
 
 VDD = 1.8
 STEP_BIT = 250
@@ -18,17 +20,7 @@ DELAY = 6e-9
 
 def waveform(flips=(), changes=(), end=11.9e-6):
     """Sliced data of the pattern with the given bits inverted, in wrdata's layout."""
-    time = np.arange(0, end, 0.2e-9)
-    bits = np.array(prbs7(AMBIENT_BITS))
-    index = np.floor((time - START - DELAY) / PERIOD).astype(int)
-    level = np.where((index >= 0) & (index < AMBIENT_BITS), bits[np.clip(index, 0, AMBIENT_BITS - 1)], 0).astype(float)
-    for flip in flips:
-        level[index == flip] = 1 - bits[flip]
-    code = np.full(time.shape, 3)
-    for when, value in sorted(changes):
-        code[time >= when] = value
-    gain1, gain0 = VDD * (code >> 1), VDD * (code & 1)
-    return np.column_stack([time, VDD * level, time, gain1, time, gain0])
+    return link_waveform(delay=DELAY, changes=changes, end=end, count=AMBIENT_BITS, step=0.2e-9, flips=flips)
 
 
 def ambient(step=ambient_step_post.STEP, end=11.9e-6):

@@ -12,14 +12,14 @@ from prbs import BITS, PERIOD, START, prbs7  # noqa: E402
 VDD = 1.8
 
 
-def waveform(delay=6e-9, flip=None, shift=0, changes=(), end=6.4e-6):
+def waveform(delay=6e-9, flip=None, shift=0, changes=(), end=6.4e-6, start=START, count=BITS, step=0.1e-9, flips=()):
     """A clean sliced-data record of the pattern, with optional faults, in wrdata's layout."""
-    time = np.arange(0, end, 0.1e-9)
-    bits = np.array(prbs7(BITS + 8))
-    index = np.floor((time - START - delay) / PERIOD).astype(int) - shift
-    level = np.where((index >= 0) & (index < BITS), bits[np.clip(index, 0, BITS - 1)], 0).astype(float)
-    if flip is not None:
-        level[index == flip] = 1 - bits[flip]
+    time = np.arange(0, end, step)
+    bits = np.array(prbs7(count + 8))
+    index = np.floor((time - start - delay) / PERIOD).astype(int) - shift
+    level = np.where((index >= 0) & (index < count), bits[np.clip(index, 0, count - 1)], 0).astype(float)
+    for inverted in ((flip,) if flip is not None else ()) + tuple(flips):
+        level[index == inverted] = 1 - bits[inverted]
     code = np.full(time.shape, 3)
     for when, value in sorted(changes):
         code[time >= when] = value

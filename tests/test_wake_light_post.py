@@ -6,8 +6,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wake_light_post  # noqa: E402
-from prbs import PERIOD, WAKE_LIGHT_BITS, WAKE_LIGHT_START, prbs7  # noqa: E402
+from prbs import PERIOD, WAKE_LIGHT_BITS, WAKE_LIGHT_START  # noqa: E402
+from test_link_post import waveform as link_waveform  # noqa: E402
 
 VDD = 1.8
 LIGHT = WAKE_LIGHT_START
@@ -16,16 +18,7 @@ RELEASE = wake_light_post.RELEASE
 
 def waveform(start=LIGHT, flip=None, changes=(), end=5.4e-6, delay=6e-9):
     """Sliced data of the pattern from start with gain codes, in wrdata's layout."""
-    time = np.arange(0, end, 0.1e-9)
-    bits = np.array(prbs7(WAKE_LIGHT_BITS))
-    index = np.floor((time - start - delay) / PERIOD).astype(int)
-    level = np.where(index >= 0, bits[np.clip(index, 0, bits.size - 1)], 0).astype(float)
-    if flip is not None:
-        level[index == flip] = 1 - bits[flip]
-    code = np.full(time.shape, 3)
-    for when, value in sorted(changes):
-        code[time >= when] = value
-    return np.column_stack([time, VDD * level, time, VDD * (code >> 1), time, VDD * (code & 1)])
+    return link_waveform(delay=delay, flip=flip, changes=changes, end=end, start=start, count=WAKE_LIGHT_BITS)
 
 
 class WakeLightPost(unittest.TestCase):
