@@ -56,13 +56,13 @@ def best_phase(time, data, vdd, bits, first, count, start=START):
     phases = np.arange(0, LATENCY + PERIOD, PHASE_STEP)
     errors = np.array([errors_at(time, data, vdd, bits, first, count, phase, start)[0] for phase in phases])
     fewest = errors.min()
-    runs, start = [], None
+    runs, run_start = [], None
     for index, good in enumerate(np.append(errors == fewest, False)):
-        if good and start is None:
-            start = index
-        elif not good and start is not None:
-            runs.append((index - start, start))
-            start = None
+        if good and run_start is None:
+            run_start = index
+        elif not good and run_start is not None:
+            runs.append((index - run_start, run_start))
+            run_start = None
     length, first_index = max(runs)
     return phases[first_index + length // 2], length * PHASE_STEP if fewest == 0 else 0.0
 
