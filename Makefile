@@ -41,12 +41,14 @@ test: logic-vvp
 	$(MAKE) logic-test
 
 # each block's shortest benches at the corners beyond sign-off, outside CI; results in doc/crossings.rst
-CROSSINGS        := ss_cold,ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
+CROSSINGS        := ss_cold,ss_cold_hv,ff_hot_lv,ss_rc_low,ss_rc_low_hot,ff_rc_high,ff_rc_high_cold
 CROSSING_BENCHES := ac loop noise psrr kick hysteresis window window_delay bias
 
 crossings: logic-vvp layout
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
-	$(SIGNOFF) sim benches/crossings.toml offset psrr --corner $(CROSSINGS) --out build/crossings-samples
+	status=0; \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml offset psrr --corner $(CROSSINGS) --out build/crossings-samples || status=1; \
+	exit $$status
 
 # supply rejection over 40 mismatch samples at its two worst corners with 30 uA, outside CI; results in the README,
 # for example make psrr-stat RUN=P1

@@ -175,7 +175,7 @@ The stretch goal of 1 uA pp is missed at every corner. The threshold, the noise 
 
 In the link bench the logic reset is released at 0.1 us and the light starts at 3 us, after the 64-clock acquisition. At tt the eye at the sampling point is 8.5 ns wide out of 10 ns at 5 uA and 5.5 ns at 450 uA (S6).
 
-The corner crossings (slow and cold at both supplies, fast and hot at the low supply, passives against transistors) are recorded in Corner crossings, under doc/, from run X2 on the design of S6; every binding row holds there, with the offset loop's low corner at 191 kHz at ff_rc_high and the noise at 39.2 nA at ff_hot_lv the narrowest margins.
+The corner crossings (slow and cold at both supplies, fast and hot at the low supply, passives against transistors at 0 and 100 C) are recorded in Corner crossings, under doc/, from run X3 on the design of S6. The offset loop's low corner misses at fast transistors with high passives at 1.89 V and 0 C, 259.4 kHz at 60 dBohm with 30 uA against at most 200 kHz. Every other binding row holds there, with the noise at 39.96 nA at slow transistors with low passives at 1.71 V and 100 C the narrowest margin.
 
 ### CPU time
 
