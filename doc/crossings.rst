@@ -52,7 +52,7 @@ The first run of the bias bench at these corners, on the first cut, gave vref fr
 Results
 -------
 
-Run X3 is `make crossings` on 2026-12-24 with the design of run S6, at the seven crossings above. The psrr, psrr_3sigma, offset_residual and offset_integrator rows are over 8 mismatch samples, the others at the nominal point. A range covers the gain steps, ambient light levels and samples that the row asks.
+Run X5 is `make crossings` on 2026-12-24 with the design of run S7, at the seven crossings above. The psrr, psrr_3sigma, offset_residual and offset_integrator rows are over 8 mismatch samples, the others at the nominal point. A range covers the gain steps, ambient light levels and samples that the row asks.
 
 .. list-table::
    :header-rows: 1
@@ -68,67 +68,67 @@ Run X3 is `make crossings` on 2026-12-24 with the design of run S6, at the seven
      - ff_rc_high_cold
    * - bandwidth (MHz)
      - at least 70
-     - 143.5 to 163.7
-     - 143.8 to 165.1
-     - 101.1 to 111.2
-     - 156.2 to 178.7
-     - 126.6 to 137.4
-     - 93.9 to 101.9
-     - 114.4 to 121.9
+     - 144.6 to 163.9
+     - 145.0 to 165.3
+     - 101.3 to 111.5
+     - 156.5 to 178.9
+     - 126.5 to 137.4
+     - 94.0 to 102.3
+     - 117.0 to 122.2
    * - peaking (dB)
      - under 1.5
-     - 0.10 to 0.68
-     - 0.10 to 0.66
-     - 0.11 to 0.62
-     - 0.10 to 0.62
-     - 0.10 to 0.56
-     - 0.07 to 0.34
-     - 0.12 to 0.37
+     - 0.20 to 0.69
+     - 0.20 to 0.66
+     - 0.20 to 0.92
+     - 0.20 to 0.93
+     - 0.19 to 0.87
+     - 0.17 to 0.66
+     - 0.22 to 0.65
    * - offset loop low corner (kHz)
      - at most 200
-     - 66.8 to 160.6
-     - 70.4 to 174.1
-     - 42.1 to 111.2
-     - 52.3 to 105.8
-     - 31.1 to 80.8
-     - 57.6 to 191.4
-     - 98.0 to 259.4
+     - 61.0 to 147.9
+     - 64.8 to 161.2
+     - 44.5 to 118.1
+     - 63.2 to 127.9
+     - 46.8 to 122.1
+     - 46.4 to 153.6
+     - 62.2 to 164.7
    * - gain step error (dB, stretch)
      - within 1
-     - 1.39 to 2.15
-     - 1.22 to 1.90
-     - 1.49 to 2.43
-     - 0.43 to 1.11
+     - 1.37 to 2.13
+     - 1.20 to 1.87
+     - 1.49 to 2.45
+     - 0.44 to 1.12
      - 0.86 to 1.17
-     - 0.20 to 1.06
-     - 0.58 to 0.82
+     - 0.15 to 1.05
+     - 0.53 to 0.81
    * - noise (nA)
      - at most 40
-     - 32.27
-     - 32.29
-     - 39.20
-     - 33.49
-     - 39.96
-     - 37.69
-     - 31.29
+     - 32.31
+     - 32.34
+     - 39.25
+     - 33.53
+     - 39.98
+     - 37.77
+     - 31.38
    * - supply rejection (dB)
      - at least 30
-     - 38.1 to 41.8
-     - 39.6 to 42.2
-     - 43.1 to 46.9
-     - 41.1 to 45.4
-     - 42.5 to 47.4
-     - 41.2 to 44.5
-     - 42.3 to 45.1
+     - 37.7 to 42.8
+     - 39.1 to 42.9
+     - 42.9 to 51.0
+     - 41.1 to 46.4
+     - 41.2 to 50.0
+     - 41.2 to 45.7
+     - 41.9 to 45.8
    * - supply rejection, mean minus 3 sigma (dB)
      - at least 30
-     - 36.3
-     - 37.8
-     - 41.8
-     - 38.9
-     - 39.9
-     - 39.5
-     - 40.5
+     - 34.0
+     - 36.1
+     - 38.4
+     - 36.6
+     - 35.3
+     - 38.8
+     - 39.0
    * - output common mode below supply, 30 MHz (dB)
      - at least 20
      - 30.1
@@ -149,7 +149,7 @@ Run X3 is `make crossings` on 2026-12-24 with the design of run S6, at the seven
      - 50.1
    * - input common mode below supply, 100 MHz (dB)
      - at least 36
-     - 38.7
+     - 38.8
      - 38.9
      - 37.8
      - 37.9
@@ -185,31 +185,31 @@ Run X3 is `make crossings` on 2026-12-24 with the design of run S6, at the seven
      - 78.3
    * - offset loop phase margin (deg)
      - at least 45
-     - 85.6
-     - 85.5
-     - 86.4
-     - 86.0
-     - 86.8
-     - 85.1
-     - 85.0
+     - 82.8
+     - 82.7
+     - 83.6
+     - 83.0
+     - 83.9
+     - 81.9
+     - 82.4
    * - offset left at the slicer (mV)
      - within 4
-     - -1.04 to 1.82
-     - -1.01 to 1.75
-     - -1.48 to 2.71
-     - -1.39 to 2.25
-     - -1.68 to 2.97
-     - -1.08 to 2.09
-     - -0.94 to 1.55
+     - -0.47 to 2.57
+     - -0.46 to 2.47
+     - -0.55 to 3.64
+     - -0.65 to 3.16
+     - -0.76 to 3.88
+     - -0.36 to 2.87
+     - -0.42 to 2.34
    * - offset integrator (V)
      - 0.3 to 1.5
-     - 0.66 to 1.39
-     - 0.67 to 1.40
-     - 0.57 to 1.22
-     - 0.66 to 1.31
-     - 0.60 to 1.26
-     - 0.59 to 1.27
-     - 0.64 to 1.36
+     - 0.64 to 1.39
+     - 0.65 to 1.40
+     - 0.55 to 1.22
+     - 0.63 to 1.30
+     - 0.58 to 1.26
+     - 0.56 to 1.27
+     - 0.62 to 1.36
    * - slicer kick (mV)
      - at most 1
      - 0.51
@@ -281,8 +281,18 @@ Run X3 is `make crossings` on 2026-12-24 with the design of run S6, at the seven
      - 0.14
      - 0.14
      - 0.13
-     - 0.14
+     - 0.13
+   * - offset amplifier tail reference up after release (us)
+     - at most 1
+     - 0.66
+     - 0.61
+     - 0.42
+     - 0.57
+     - 0.50
+     - 0.46
+     - 0.52
 
-The offset loop's low corner misses at ff_rc_high_cold at 60 dBohm with 30 uA, 259.4 kHz against at most 200 kHz, and the 66 dBohm step reads 193.5 kHz there. Every other binding row holds at every crossing. The noise at ss_rc_low_hot, 39.96 nA against 40 nA, and the low corner at ff_rc_high, 191.4 kHz, are the narrowest margins. The stretch row for the gain steps misses at six of the seven crossings, as it does at the sign-off corners, because the resistor corners alone move the absolute transimpedance by about 1.2 dB (failure note "Gain steps off nominal at the resistor corners").
+
+Every binding row holds at every crossing. The narrowest margins are at ss_rc_low_hot, where the noise reads 39.98 nA against 40 nA and one of the 8 samples leaves 3.88 mV at the slicer against 4 mV. The offset loop's low corner is highest at ff_rc_high_cold, 164.7 kHz at 60 dBohm with 30 uA against at most 200 kHz, because the high-current sink starts earlier at high passives (failure note "Offset loop low corner with fast transistors and high passives at 0 C"). The stretch row for the gain steps misses at six of the seven crossings, as it does at the sign-off corners, because the resistor corners alone move the absolute transimpedance by about 1.2 dB (failure note "Gain steps off nominal at the resistor corners").
 
 The whole-receiver benches (wake, link, power-down current, ambient step, wake into light) were not run at these crossings.

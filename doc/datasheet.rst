@@ -122,11 +122,13 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table is generated from run S6, .ci/run calling `make check` on a clean clone on 2026-12-24: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners (tt at 1.8 V and 27 C; ss at 1.71 V with high resistance and capacitance at 100 and 0 C; ff at 1.89 V with low resistance and capacitance at 100 and 0 C), with 8 mismatch samples where a row asks for them. Min and max are taken over every corner, sample and condition of the row, and typ is the tt figure, or its range over the row's conditions (gain steps, ambient, signal level). The source column says what was simulated. Every receiver bench runs the tia leaf from its C-only extraction and the other leaves from their schematics with estimated wire loads ("extracted tia"). The tia leaf's own row runs the extraction alone ("extracted leaf"). The model rows come from the behavioural model fitted at each corner to block runs of the same netlist ("model"), the logic rows from the RTL in Icarus ("RTL"), and the flow rows from the routed layout of the logic ("routed").
+The table is generated from run S7, .ci/run calling `make check` on a clean clone on 2026-12-24: `signoff run signoff/botar.toml` and `signoff run signoff/tia.toml` over the five corners (tt at 1.8 V and 27 C; ss at 1.71 V with high resistance and capacitance at 100 and 0 C; ff at 1.89 V with low resistance and capacitance at 100 and 0 C), with 8 mismatch samples where a row asks for them. Min and max are taken over every corner, sample and condition of the row, and typ is the tt figure, or its range over the row's conditions (gain steps, ambient, signal level). The source column says what was simulated. Every receiver bench runs the tia leaf from its C-only extraction and the other leaves from their schematics with estimated wire loads ("extracted tia"). The tia leaf's own row runs the extraction alone ("extracted leaf"). The model rows come from the behavioural model fitted at each corner to block runs of the same netlist ("model"), the logic rows from the RTL in Icarus ("RTL"), and the flow rows from the routed layout of the logic ("routed").
 
 .. include:: datasheet_table.rst
 
-Two stretch rows are not met. The gain step error holds 1 dB at tt, but the resistor corners alone move the untrimmed transimpedance by about 1.2 dB, so it misses at the other corners (failure note "Gain steps off nominal at the resistor corners"). The model's sensitivity is 3.89 to 7.59 uA pp against under 1 uA (see Sensitivity below). The trip centre is printed over 8 mismatch samples without a limit, which comes with the threshold circuit. The noise row is the circuit's own noise, as the specification defines it, and leaves out the shot noise of the 30 uA ambient, 28.0 to 30.9 nA over the corners through the same transimpedance and band (model run M3, on the design before S6), which adds in power. Noise is an estimate from .noise of the analog receiver with its loops closed and a static gain code in place of the clocked logic, since ngspice has no periodic noise analysis.
+Two stretch rows are not met. The gain step error holds 1 dB at tt, but the resistor corners alone move the untrimmed transimpedance by about 1.2 dB, so it misses at the other corners (failure note "Gain steps off nominal at the resistor corners"). The model's sensitivity is 3.35 to 5.57 uA pp against under 1 uA (see Sensitivity below). The trip centre is printed over 8 mismatch samples without a limit, which comes with the threshold circuit. The noise row is the circuit's own noise, as the specification defines it, and leaves out the shot noise of the 30 uA ambient, 28.0 to 30.9 nA over the corners through the same transimpedance and band (model run M3, on the design before S6), which adds in power. Noise is an estimate from .noise of the analog receiver with its loops closed and a static gain code in place of the clocked logic, since ngspice has no periodic noise analysis.
+
+The offset loop's low corner also holds at the corner crossings that the operating conditions allow beyond the five corners of the table, at most 164.7 kHz with fast transistors and high passives at 1.89 V and 0 C (run X5, Corner crossings under doc/). Its amplifier's transconductance is set by a reference of n kT/q ln(8) across res_high_po, which keeps the low corner from following temperature and the resistor corner.
 
 The supply rejection row holds every one of its 8 mismatch samples at each corner, and a second row holds their mean minus 3 sigma at ss_cold and ss_hot, where the rejection spreads most. Over 40 samples with 30 uA (run P2, `make psrr-stat`) the mean minus 3 sigma is 34.4 dB at ss_cold and 35.0 dB at ss_hot.
 
@@ -135,7 +137,7 @@ Ambient step and wake into light
 
 The ambient-step bench sends 5 uA pp PRBS7 at 78 dBohm in the dark, with the light from 3 us as in the link bench, and steps the ambient from 0 to 30 uA in 50 ns at 5.5 us. The recovery is the time from the step to the last bit error, which 127 error-free bits must follow. No bit is wrong before the step. At ff_hot the step's peak stays under the high window, so no gain step brings the offset loop's acquisition current, and the data does not recover within the 6.4 us that the run follows (failure note "Slow recovery from an ambient step"). That row is open.
 
-Woken into live light, power-down is released 0.5 us before PRBS7 arrives with 30 uA ambient, so the light comes during the 64-clock acquisition. A high window flag may end the acquisition with a step down from its clock 28 on, and the gain settling is held to 2 us from the light, as for the link. Both tables are from run S6.
+Woken into live light, power-down is released 0.5 us before PRBS7 arrives with 30 uA ambient, so the light comes during the 64-clock acquisition. A high window flag may end the acquisition with a step down from its clock 28 on, and the gain settling is held to 2 us from the light, as for the link. Both tables are from run S7.
 
 .. include:: datasheet_corners.rst
 
@@ -146,7 +148,7 @@ The sensitivity at a bit error rate of 1e-9 is the peak-to-peak photocurrent at 
 
     i_pp = [ (H + 2 abs(V_trip)) / Zt + 2 Q sqrt(i_n^2 + i_s^2) ] / (1 - 2 abs(r) - c),   Q = 5.998
 
-H is the hysteresis and V_trip the trip centre on outp minus outn against the operating point that the offset loop has nulled, the worst of 8 mismatch samples. Zt is the transimpedance at 10 MHz. i_n is the circuit's noise at the slicer's second stage, where the hysteresis acts, integrated to 10 GHz, and i_s the shot noise of the 30 uA ambient through the same response. r is the share of the light's own average that the offset loop has not yet removed at the first counted bit, 2 us after the light arrives, and c the share of the eye that the closed loop's response closes on PRBS7. Every term is measured on the transistors at 78 dBohm with 30 uA ambient by the model bench (run S6).
+H is the hysteresis and V_trip the trip centre on outp minus outn against the operating point that the offset loop has nulled, the worst of 8 mismatch samples. Zt is the transimpedance at 10 MHz. i_n is the circuit's noise at the slicer's second stage, where the hysteresis acts, integrated to 10 GHz, and i_s the shot noise of the 30 uA ambient through the same response. r is the share of the light's own average that the offset loop has not yet removed at the first counted bit, 2 us after the light arrives, and c the share of the eye that the closed loop's response closes on PRBS7. Every term is measured on the transistors at 78 dBohm with 30 uA ambient by the model bench (run S7).
 
 .. list-table::
    :header-rows: 1
@@ -161,57 +163,57 @@ H is the hysteresis and V_trip the trip centre on outp minus outn against the op
      - c (%)
      - sensitivity (uA pp)
    * - tt
-     - 2.83
-     - -4.73
-     - 7.94
-     - 1.55
-     - 80.4, 39.0
-     - 18.0
-     - 4.3
-     - 4.39
+     - 2.93
+     - 3.57
+     - 7.93
+     - 1.27
+     - 80.5, 39.0
+     - 17.5
+     - 3.8
+     - 3.83
    * - ss_hot
-     - 3.19
-     - -5.21
-     - 9.67
-     - 1.41
-     - 75.2, 36.0
-     - 22.4
-     - 5.5
-     - 4.84
+     - 3.24
+     - 3.59
+     - 9.66
+     - 1.08
+     - 75.1, 36.0
+     - 17.9
+     - 5.3
+     - 3.53
    * - ss_cold
-     - 2.13
-     - -4.18
-     - 9.50
-     - 1.11
-     - 68.6, 41.3
-     - 20.1
-     - 6.7
-     - 3.89
+     - 2.19
+     - 3.16
+     - 9.49
+     - 0.90
+     - 68.7, 41.3
+     - 19.5
+     - 5.7
+     - 3.35
    * - ff_hot
-     - 4.60
-     - -6.15
-     - 6.57
-     - 2.57
-     - 102, 34.1
-     - 20.7
-     - 7.8
-     - 7.59
-   * - ff_cold
-     - 2.87
+     - 4.53
      - -4.24
-     - 6.45
-     - 1.76
-     - 89.3, 38.1
-     - 14.9
-     - 10.0
-     - 4.86
+     - 6.56
+     - 1.98
+     - 102, 34.1
+     - 16.9
+     - 7.4
+     - 5.57
+   * - ff_cold
+     - 3.00
+     - 4.04
+     - 6.44
+     - 1.72
+     - 89.6, 38.2
+     - 16.3
+     - 8.2
+     - 4.88
 
-With its noise at zero and the nominal trip, the same equation predicts the amplitude at which the noiseless link starts to make errors: 0.796 uA pp at tt and 30 uA. The link on transistors makes 39 errors in 127 bits at 0.8 times that amplitude and none at 1.2 times (threshold bench, run S6). On the design before S6's changes to the tia and the slicer, its first error-free amplitude lay between 0.835 and 0.872 uA pp (run T1, Noiseless error onset of the link). The figure is held by the threshold, the noise beyond 100 MHz and the residual in about equal parts (failure note "Sensitivity against its threshold").
+With its noise at zero and the nominal trip, the same equation predicts the amplitude at which the noiseless link starts to make errors: 0.770 uA pp at tt and 30 uA. The link on transistors makes 44 errors in 127 bits at 0.8 times that amplitude and none at 1.2 times (threshold bench, run S7). On the design before S6's changes to the tia and the slicer, its first error-free amplitude lay between 0.835 and 0.872 uA pp (run T1, Noiseless error onset of the link). The figure is held by the threshold, the noise beyond 100 MHz and the residual in about equal parts (failure note "Sensitivity against its threshold").
 
 Typical performance
 -------------------
 
-Each figure is drawn by scripts/datasheet.py (`make datasheet RUN=S6 MODEL_RUN_NAME=M4`) from run S6, and the transimpedance figure's model from run M4 (`make model-run` at tt on S6's design), and names them.
+Each figure is drawn by scripts/datasheet.py (`make datasheet RUN=S7 MODEL_RUN_NAME=M5`) from run S7, and the transimpedance figure's model from run M5 (`make model-run` at tt on S7's design), and names them.
 
 .. image:: plots/transimpedance.png
 
@@ -236,7 +238,7 @@ Eye of outp - outn at tt on PRBS7 at 100 Mb/s, 5 uA peak-to-peak over 30 uA ambi
 Behavioural model
 -----------------
 
-The model (model/) is a set of Python modules, one a quantity, whose parameters the model bench fits at each corner to short block runs of the same netlist. These are the open-loop TIA with its feedback ports driven and held, the device noise grouped into the input pair, Rf, Ri, the sink and the pedestal, the common-mode ripple, and the offset loop. The closed loop is Zt = (A Rs - Ro) P / (1 + A B + s Ro Cin P), with the two-pole open-loop gain A, the input pole P = 1 / (1 + s Rf Cin), the feedback factor B with its own pole, the output resistance Ro and the photocurrent's transresistance Rs. Its bandwidth at 78 dBohm is within 4.3% of the transistors at every corner in S6. The terms of the slicer's decision come from three more decks: the trip bench's deck over 8 mismatch samples, a burst of the link's light, and the noise at the slicer. Its sensitivity, ambient and supply-ripple sweeps are recorded in Model sweeps, under doc/.
+The model (model/) is a set of Python modules, one a quantity, whose parameters the model bench fits at each corner to short block runs of the same netlist. These are the open-loop TIA with its feedback ports driven and held, the device noise grouped into the input pair, Rf, Ri, the sink and the pedestal, the common-mode ripple, and the offset loop. The closed loop is Zt = (A Rs - Ro) P / (1 + A B + s Ro Cin P), with the two-pole open-loop gain A, the input pole P = 1 / (1 + s Rf Cin), the feedback factor B with its own pole, the output resistance Ro and the photocurrent's transresistance Rs. Its bandwidth at 78 dBohm is within 4.0% of the transistors at every corner in S7. The terms of the slicer's decision come from three more decks: the trip bench's deck over 8 mismatch samples, a burst of the link's light, and the noise at the slicer. Its sensitivity, ambient and supply-ripple sweeps are recorded in Model sweeps, under doc/.
 
 Layout
 ------

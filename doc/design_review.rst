@@ -239,3 +239,8 @@ The receiver as signed off in run S3 was read again as at a design review, with 
      - medium
      - The model counts the residual r at the first counted bit, from a burst of the link's light at the figure's own amplitude, as a term of the sensitivity. The eye plot shows the counted bits only. A faster start of the burst is left to the threshold circuit.
      - model bench (residual printed at every corner); datasheet eye figure; signoff/pending row review-e9-burst-start
+   * - E10
+     - Offset loop low corner 259 kHz at ff, 1.89 V, 0 C with high passives.
+     - medium
+     - Amplifier tail from a kT/q over res_high_po reference, 165 kHz there.
+     - make crossings (run X5); project row aoc_ref_startup; fault missing_startup; failure note
