@@ -49,7 +49,7 @@ Pins
      - 20 uA reference current, sunk into the macro
    * - pd
      - in
-     - power-down, active high; also restarts the gain control at 78 dBohm
+     - power-down, active high; also restarts the gain control at 78 dBohm. Hold pd high until vdd is within 1.71 to 1.89 V, then release it: the wake-up time counts from that release. With pd held low through a slow supply ramp, the 64-clock acquisition can end before the supply is up, the offset loop then removes the ambient in its slow mode, and the output settles much later than the wake-up time.
    * - rstn
      - in
      - logic reset, active low
@@ -64,7 +64,7 @@ Pins
      - filtered photodiode cathode bias, low in power-down
    * - outp, outn
      - out
-     - TIA differential output
+     - TIA differential output, for no external load: the bandwidth and peaking figures hold with only the macro's slicer and window comparators on them, and an external load raises the peaking
    * - data
      - out
      - sliced data
@@ -118,6 +118,13 @@ Operating conditions
      - 1
      -
      - pF
+   * - external load on outp and outn, each
+     -
+     -
+     - 0
+     - fF
+
+The bandwidth and peaking figures hold with no external load on outp and outn. Each carries only the macro's slicer and two window comparators and 20 fF of wiring, as in every receiver bench. An external load on them raises the peaking.
 
 Electrical characteristics
 --------------------------

@@ -244,3 +244,8 @@ The receiver as signed off in run S3 was read again as at a design review, with 
      - medium
      - Amplifier tail from a kT/q over res_high_po reference, 165 kHz there.
      - make crossings (run X5); project row aoc_ref_startup; fault missing_startup; failure note
+   * - E11
+     - No load on outp and outn and no power-up sequence were stated; chosen otherwise, peaking or settling after power-up misses.
+     - low
+     - Datasheet states both, README the load.
+     - datasheet pins and operating conditions; README ports

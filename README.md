@@ -68,7 +68,7 @@ The compensation capacitor is split into two mirrored halves with their plates c
 | clk | in | 25 MHz |
 | in | in | photodiode anode |
 | vpd | out | filtered photodiode cathode bias, low in power-down |
-| outp, outn | out | TIA differential output |
+| outp, outn | out | TIA differential output, for no external load: the bandwidth and peaking figures hold with only the macro's slicer and window comparators on them, and an external load raises the peaking |
 | data | out | sliced data |
 | gain1, gain0 | out | gain code, 0 = 60 dBohm, 3 = 78 dBohm |
 
