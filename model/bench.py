@@ -37,6 +37,10 @@ SEEDS = tuple(range(1, 9))
 BURST_START = 0.2e-6
 BURST_GUESS = 0.18
 BURST_RERUN = 0.2
+# ngspice lower-cases a .model line, quoted paths too, so the compiled logic is linked into each run folder
+# under a lower-case name and the whole receiver names it from there
+COSIM_ARGUMENT = "$ROOT/build/logic/gain_ctrl.vvp"
+COSIM = "gain_ctrl.vvp"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import link_post  # noqa: E402
@@ -92,7 +96,10 @@ def prepare(run_dir, root):
     leaves = {line.split()[1] for line in (root / "spice/botar_core.sp").read_text().splitlines()
               if line.lower().startswith(".include")}
     (run_dir / "core.sp").write_text(flatten(root / "spice/botar_core.sp", leaves) + "\n")
-    whole = flatten(root / "spice/botar.sp", leaves).replace("$ROOT", str(root))
+    whole = flatten(root / "spice/botar.sp", leaves)
+    if whole.count(COSIM_ARGUMENT) != 1 or whole.count("$ROOT") != 1:
+        raise BenchError(f"spice/botar.sp: expected the logic once as {COSIM_ARGUMENT} and no other $ROOT")
+    whole = whole.replace(COSIM_ARGUMENT, f"./{COSIM}")
     (run_dir / "botar.sp").write_text(whole + "\n")
     shutil.copy(root / "benches/fixtures.sp", run_dir / "fixtures.sp")
     (run_dir / "burst_pattern.sp").write_text(
@@ -128,6 +135,7 @@ def simulate(run_dir, header, netlist, deck, tag, **params):
     for copied in ("fixtures.sp", "burst_pattern.sp"):
         text = text.replace(f".include {copied}", f".include {run_dir / copied}")
     text = text.replace(".include link_pattern.sp", f".include {ROOT / 'benches/link_pattern.sp'}")
+    logic = f".include {run_dir / 'botar.sp'}" in text
     for key, value in params.items():
         text, count = re.subn(rf"^(\.param .*\b{key}=)\S+", rf"\g<1>{value}", text, flags=re.M)
         if count != 1:
@@ -136,12 +144,18 @@ def simulate(run_dir, header, netlist, deck, tag, **params):
     folder = run_dir / tag
     folder.mkdir(exist_ok=True)
     (folder / f"{stem}.sp").write_text(text)
+    if logic:
+        compiled = ROOT / "build/logic" / COSIM
+        if not compiled.is_file():
+            raise BenchError(f"missing {compiled}, the compiled logic of the whole receiver")
+        (folder / COSIM).unlink(missing_ok=True)
+        (folder / COSIM).symlink_to(compiled)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     output = (folder / "run.log").read_text()
     failed = [line for line in output.splitlines()
-              if re.search(r"\berror\b|fatal|aborted|singular", line, re.I)]
+              if re.search(r"\berror\b|fatal|aborted|singular|unable to open|mismatched xspice", line, re.I)]
     if result.returncode != 0 or failed:
         raise BenchError(f"{folder}/run.log: ngspice failed: {failed[:3] or result.returncode}")
     return folder

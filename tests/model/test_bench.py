@@ -188,5 +188,68 @@ class Flatten(unittest.TestCase):
                 bench.flatten(Path(folder) / "top.sp", set())
 
 
+class Logic(unittest.TestCase):
+    """The whole receiver's logic from a clone whose path has capitals, which ngspice would lower-case."""
+
+    TOP = "* whole\n.model gain_ctrl_logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/logic/gain_ctrl.vvp\"]\n"
+
+    def tree(self, folder, top):
+        root = Path(folder) / "Clone.Ab"
+        for name, text in (("spice/botar_core.sp", "* core\n"), ("spice/botar.sp", top),
+                           ("benches/fixtures.sp", "* fixtures\n"), ("build/logic/gain_ctrl.vvp", "vvp\n"),
+                           ("benches/link_pattern.sp", "* pattern\n")):
+            (root / name).parent.mkdir(parents=True, exist_ok=True)
+            (root / name).write_text(text)
+        run_dir = root / "Run"
+        run_dir.mkdir()
+        return root, run_dir
+
+    def run_deck(self, root, run_dir, log):
+        deck = root / "link.sp"
+        deck.write_text("* link\n.include ../spice/botar.sp\n.param amplitude=1\n")
+
+        def ngspice(command, cwd, stdout, stderr):
+            stdout.write(log)
+            return unittest.mock.Mock(returncode=0)
+        with unittest.mock.patch.object(bench, "ROOT", root), \
+                unittest.mock.patch.object(bench.subprocess, "run", ngspice):
+            return bench.simulate(run_dir, root / "header.spice", root / "cells.spice", deck, "Tag", amplitude=2)
+
+    def test_logic_named_in_lower_case_and_linked(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root, run_dir = self.tree(folder, self.TOP)
+            bench.prepare(run_dir, root)
+            whole = (run_dir / "botar.sp").read_text()
+            self.assertIn('sim_args=["./gain_ctrl.vvp"]', whole)
+            self.assertNotIn("$ROOT", whole)
+            out = self.run_deck(root, run_dir, "ok\n")
+            self.assertEqual((out / "gain_ctrl.vvp").resolve(), (root / "build/logic/gain_ctrl.vvp").resolve())
+            self.assertIn(".param amplitude=2", (out / "link.sp").read_text())
+
+    def test_logic_that_ngspice_could_not_open_fails(self):
+        log = ("/tmp/clone.ab/build/logic/gain_ctrl.vvp: Unable to open input file.\n"
+               "Instance: a.xdut.xlogic.acore   Message: Warning: mismatched XSPICE/co-simulator input counts: 6/0.\n")
+        with tempfile.TemporaryDirectory() as folder:
+            root, run_dir = self.tree(folder, self.TOP)
+            bench.prepare(run_dir, root)
+            with self.assertRaises(bench.BenchError):
+                self.run_deck(root, run_dir, log)
+
+    def test_missing_compiled_logic_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root, run_dir = self.tree(folder, self.TOP)
+            bench.prepare(run_dir, root)
+            (root / "build/logic/gain_ctrl.vvp").unlink()
+            with self.assertRaises(bench.BenchError):
+                self.run_deck(root, run_dir, "ok\n")
+
+    def test_logic_not_named_once_fails(self):
+        for top in ("* whole without logic\n", self.TOP + self.TOP):
+            with tempfile.TemporaryDirectory() as folder:
+                root, run_dir = self.tree(folder, top)
+                with self.assertRaises(bench.BenchError):
+                    bench.prepare(run_dir, root)
+
+
 if __name__ == "__main__":
     unittest.main()
