@@ -227,13 +227,13 @@ class Logic(unittest.TestCase):
             self.assertIn(".param amplitude=2", (out / "link.sp").read_text())
 
     def test_logic_that_ngspice_could_not_open_fails(self):
-        log = ("/tmp/clone.ab/build/logic/gain_ctrl.vvp: Unable to open input file.\n"
-               "Instance: a.xdut.xlogic.acore   Message: Warning: mismatched XSPICE/co-simulator input counts: 6/0.\n")
-        with tempfile.TemporaryDirectory() as folder:
-            root, run_dir = self.tree(folder, self.TOP)
-            bench.prepare(run_dir, root)
-            with self.assertRaises(bench.BenchError):
-                self.run_deck(root, run_dir, log)
+        for log in ("/tmp/clone.ab/build/logic/gain_ctrl.vvp: Unable to open input file.\n",
+                    "Instance: a.xdut.xlogic.acore   Message: Warning: mismatched XSPICE/co-simulator input counts: 6/0.\n"):
+            with tempfile.TemporaryDirectory() as folder:
+                root, run_dir = self.tree(folder, self.TOP)
+                bench.prepare(run_dir, root)
+                with self.assertRaises(bench.BenchError):
+                    self.run_deck(root, run_dir, log)
 
     def test_missing_compiled_logic_fails(self):
         with tempfile.TemporaryDirectory() as folder:
